@@ -1,0 +1,41 @@
+ar_buffer PG swing with the pass gate
+.include ip/ar_buffer.spice
+.param ibias=5u
+
+* SUPPLY AND BIAS
+VSUP VIN 0 {vdd}
+VBUF VIN VINB 0
+VEN EN 0 {vdd}
+IBB VIN IBB {ibias}
+
+* DRIVE
+VEAO EAO 0 {vdd}
+
+XBUF VINB 0 EN IBB EAO PG ar_buffer
+
+* PASS STAND-IN
+RGATE PG PGW 50
+XMP VOUT PGW VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=5000 l=0.5 nf=50 ad=2500 as=2500 pd=5200 ps=5200
+VOUT VOUT 0 2.5
+
+.control
+set num_threads=1
+save all
+
+op
+let iq_buf = i(VBUF)*1e6
+echo "iq_buf_ua = $&iq_buf"
+
+let vsup = v(VIN)
+dc VEAO 0 $&vsup 0.005
+let npts = length(v(PG))
+let pg_max = v(PG)[npts-1]
+let pg_min = v(PG)[0]
+let headroom = v(VIN)[npts-1]-pg_max
+let ipass_max = i(VOUT)[npts-1]*1e6
+echo "pg_max_v = $&pg_max"
+echo "headroom_v = $&headroom"
+echo "pg_min_v = $&pg_min"
+echo "ipass_at_pg_max_ua = $&ipass_max"
+.endc
+.end

@@ -1,0 +1,47 @@
+ARMOR-RAIL dropout, code 16, 50 mA at VIN = vdd
+.include ip/armor_rail.spice
+.param iload=50m esr=10m
+
+* SUPPLY AND PINS
+Vin vin 0 dc {vdd}
+Ren vin en 1k
+Vref vrefsrc 0 dc 0.8
+Rref vrefsrc vref 10k
+Rt0 t0 0 1k
+Rt1 t1 0 1k
+Rt2 t2 0 1k
+Rt3 t3 0 1k
+Rt4 vin t4 1k
+
+* MACRO AND LOAD
+x1 vin vout 0 vref en t0 t1 t2 t3 t4 armor_rail
+Cout vout vesr 1u
+Resr vesr 0 {esr}
+Iload vout 0 dc {iload}
+
+.control
+set num_threads=1
+save v(vout) v(vin) v(x1.pg) v(x1.xcore.iba)
+op
+
+* OPERATING-POINT GUARD
+let vo = v(vout)
+let vi = v(vin)
+let pg = v(x1.pg)
+let ib = v(x1.xcore.iba)
+let msd = @m.x1.xcore.xamp.xm4.msky130_fd_pr__pfet_g5v0d10v5[vds]
+let msat = @m.x1.xcore.xamp.xm4.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
+let ok = (vo gt 2.375) and (vo lt 2.625) and (pg gt 0.2) and (pg lt vi - 0.3) and (ib gt 0.4) and (msd gt msat)
+let headroom = vi - pg
+set guard = "$&ok"
+set vout = "$&vo"
+set headroom = "$&headroom"
+echo "op point: VOUT $&vo V, PG $&pg V, bias node $&ib V, mirror VSD $&msd V, VDSAT $&msat V"
+if $guard > 0
+  echo "vout_v = $vout"
+  echo "headroom_v = $headroom"
+else
+  echo "guard: operating point out of range, no figure"
+end
+.endc
+.end
