@@ -24,12 +24,14 @@ XM3 X GATE VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=60 l=1 nf=2 ad=8.7 as=17.4 pd=
 XM4 EAO GATE VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=60 l=1 nf=2 ad=8.7 as=17.4 pd=61.16 ps=122.3
 
 * FOLLOWER REPLICA
-XMRF VIN X GATE GND sky130_fd_pr__nfet_05v0_nvt w=12 l=1 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; one follower finger at 5 uA
+XMRF VIN X GATE GND sky130_fd_pr__nfet_05v0_nvt w=60 l=1 nf=5 ad=8.7 as=10.44 pd=66.96 ps=80.36 ; five follower fingers at 5 uA
 
 * GAIN SETTING
-* About 175 kohm between the mirror drains. It carries no current at balance, so it adds no
-* offset, and it fixes the output resistance, so the output pole holds when the bias falls.
-XRG X EAO GND sky130_fd_pr__res_high_po w=0.35 l=175
+* About 175 kohm between the mirror drains fixes the gain and the output pole above about
+* 100 kHz, so the pole holds when the bias falls. The 10 pF in series lifts the gain below
+* that to the devices' own, for static accuracy; the doublet sits under the 50 mA crossover.
+XRG X lag GND sky130_fd_pr__res_high_po w=0.35 l=175
+XCL lag EAO sky130_fd_pr__cap_mim_m3_1 w=70 l=70  $ 9.8 pF
 
 * EN PULL-UP
 XMEN EAO EN VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; minimum, off with EN high

@@ -7,7 +7,7 @@ import os
 import sys
 
 from ngspice_pipe import Session, SpiceError
-from trim_solve import HIGH, LOW, MID, TrimError, first_code, nearer, neighbour
+from trim_solve import CODES, HIGH, LOW, MID, TrimError, first_code, nearer, neighbour
 
 TRIM_TEMP = 27.0
 TRIM_VIN = 3.3
@@ -66,6 +66,17 @@ class Die:
             "iba": self.spice.value("v(xcore.iba)"),
         }
 
+    def switch_resistance(self, code):
+        """On-resistance of each trim switch that the code turns on, at the present point."""
+        ohms = {}
+        for bit in range(5):
+            if (code >> bit) & 1:
+                gds = self.spice.value(f"@m.xcore.xdiv.xs{bit}.msky130_fd_pr__nfet_g5v0d10v5[gds]")
+                if not gds > 0.0:
+                    raise TrimError(f"switch {bit} has no conductance: {gds}")
+                ohms[bit] = 1.0 / gds
+        return ohms
+
     def guard(self, point, where):
         problems = []
         if abs(point["vout"] - TARGET) > 0.05 * TARGET:
@@ -107,6 +118,11 @@ def run(folder, header, netlist, row_vin, row_temp):
         die.set_supply(row_vin, row_temp)
         final = die.measure(code)
         die.guard(final, f"at code {code}, {row_vin} V, {row_temp} C")
+        forced = {fixed: die.measure(fixed)["vout"] for fixed in (MID, CODES - 1)}
+        switch_ohms = die.switch_resistance(CODES - 1)
+        trimmed_fixed = {MID: vout[MID]}
+        die.set_supply(TRIM_VIN, TRIM_TEMP)
+        trimmed_fixed[CODES - 1] = die.measure(CODES - 1)["vout"]
     finally:
         session.close()
     print(f"code = {code}")
@@ -115,6 +131,11 @@ def run(folder, header, netlist, row_vin, row_temp):
     print(f"step_mv = {(vout[HIGH] - vout[LOW]) / (HIGH - LOW) * 1e3:.4f}")
     print(f"vout_v = {final['vout']:.6f}")
     print(f"headroom_v = {row_vin - final['pg']:.4f}")
+    for bit, ohms in switch_ohms.items():
+        print(f"ron_sw{bit}_ohm = {ohms:.4f}")
+    for fixed in (MID, CODES - 1):
+        drift = (forced[fixed] - trimmed_fixed[fixed]) * 1e3
+        print(f"drift_code{fixed}_mv = {drift:.4f}")
 
 
 def main():

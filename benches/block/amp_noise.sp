@@ -1,6 +1,7 @@
 ar_amp input-referred noise
 .include ip/ar_amp.spice
 .include ip/ar_buffer.spice
+.include ip/ar_pass.spice
 .param ibias=5u
 
 * SUPPLY AND BIAS
@@ -17,9 +18,8 @@ VOFF FB REF dc 0 ac 1
 XAMP VIN 0 EN IBA REF FB EAO ar_amp
 XBUF VIN 0 EN IBB EAO PG ar_buffer
 
-* PASS STAND-IN
-RGATE PG PGW 50
-XMP VOUT PGW VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=5000 l=0.5 nf=50 ad=2500 as=2500 pd=5200 ps=5200
+* PASS
+Xpass VIN PG VOUT ar_pass
 VOUT VOUT 0 2.5
 
 .control
