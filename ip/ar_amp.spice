@@ -31,7 +31,7 @@ XMRF VIN X GATE GND sky130_fd_pr__nfet_05v0_nvt w=60 l=1 nf=5 ad=8.7 as=10.44 pd
 * 100 kHz, so the pole holds when the bias falls. The 10 pF in series lifts the gain below
 * that to the devices' own, for static accuracy; the doublet sits under the 50 mA crossover.
 XRG X lag GND sky130_fd_pr__res_high_po w=0.35 l=175
-XCL lag EAO sky130_fd_pr__cap_mim_m3_1 w=70 l=70  $ 9.8 pF
+XCL EAO lag sky130_fd_pr__cap_mim_m3_1 w=70 l=70  $ 9.8 pF, bottom plate off EAO
 
 * EN PULL-UP
 XMEN EAO EN VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; minimum, off with EN high

@@ -88,10 +88,11 @@ XT1_01 seg1 GND GND sky130_fd_pr__res_high_po w=5.73 l=5.42
 XS0 seg1 TRIM0 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=445 l=0.5 nf=5 ad=77.43 as=77.43 pd=535.74 ps=535.74  $ 1-unit segment
 
 * FEED-FORWARD CAPACITOR
-* The bottom plate (c0) goes to VOUT, so its substrate capacitance loads the low-impedance side.
-XC1 VOUT FB sky130_fd_pr__cap_mim_m3_1 w=76.5 l=76.5  $ 11.75 pF, four make 47 pF
-XC2 VOUT FB sky130_fd_pr__cap_mim_m3_1 w=76.5 l=76.5
-XC3 VOUT FB sky130_fd_pr__cap_mim_m3_1 w=76.5 l=76.5
-XC4 VOUT FB sky130_fd_pr__cap_mim_m3_1 w=76.5 l=76.5
+* The top plate (c0) is on FB and the bottom plate (c1) on VOUT, so the bottom plate's substrate
+* capacitance loads the low-impedance side.
+XC1 FB VOUT sky130_fd_pr__cap_mim_m3_1 w=76.5 l=76.5  $ 11.75 pF, four make 47 pF
+XC2 FB VOUT sky130_fd_pr__cap_mim_m3_1 w=76.5 l=76.5
+XC3 FB VOUT sky130_fd_pr__cap_mim_m3_1 w=76.5 l=76.5
+XC4 FB VOUT sky130_fd_pr__cap_mim_m3_1 w=76.5 l=76.5
 
 .ends ar_divider
