@@ -1,4 +1,3 @@
-import os
 import shutil
 import subprocess
 import sys
@@ -10,25 +9,11 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "scripts"))
 
-KIT_FILES = [
-    "continuous/parameters_fet_tt.spice", "continuous/parameters_res_nom.spice",
-    "continuous/parameters_cap_nom.spice", "continuous/models_global.spice",
-    "continuous/models_fet.spice", "continuous/models_bjt.spice",
-    "continuous/models_diodes.spice", "continuous/models_resistors.spice",
-    "continuous/models_capacitors.spice", "corners/tt.spice",
-]
+import run_deck  # noqa: E402
 
 
 def kit_header():
-    combined = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"
-    lines = [".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
-             ".param process_mc_factor=1", ".param mismatch_factor=1"]
-    for name in KIT_FILES:
-        path = combined / name
-        if not path.exists():
-            raise FileNotFoundError(path)
-        lines.append(f".include {path}")
-    return "\n".join(lines) + "\n"
+    return "\n".join(run_deck.header("tt")) + "\n"
 
 
 @pytest.fixture
