@@ -1,9 +1,9 @@
 .subckt ar_amp VIN GND EN IBA REF FB EAO
 
 * BIAS MIRROR
-XMBD IBA IBA GND GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; unit diode, 5 uA
-XMTL TAIL IBA GND GND sky130_fd_pr__nfet_g5v0d10v5 w=36 l=2 nf=9 ad=6.96 as=6.96 pd=51.5 ps=51.5 ; nine units, 45 uA tail
-XMRS GATE IBA GND GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; one unit, replica sink
+XMBD IBA IBA GND GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit diode, 5 uA
+XMTL TAIL IBA GND GND sky130_fd_pr__nfet_g5v0d10v5 w=36 l=2 nf=9 ad=6.96 as=6.96 pd=51.5 ps=51.5 $ nine units, 45 uA tail
+XMRS GATE IBA GND GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one unit, replica sink
 
 * INPUT PAIR
 * FB sits on the diode side so that EAO rises with FB. Four units a side for a common-centroid
@@ -24,7 +24,7 @@ XM3 X GATE VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=60 l=1 nf=2 ad=8.7 as=17.4 pd=
 XM4 EAO GATE VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=60 l=1 nf=2 ad=8.7 as=17.4 pd=61.16 ps=122.3
 
 * FOLLOWER REPLICA
-XMRF VIN X GATE GND sky130_fd_pr__nfet_05v0_nvt w=60 l=1 nf=5 ad=8.7 as=10.44 pd=66.96 ps=80.36 ; five follower fingers at 5 uA
+XMRF VIN X GATE GND sky130_fd_pr__nfet_05v0_nvt w=60 l=1 nf=5 ad=8.7 as=10.44 pd=66.96 ps=80.36 $ five follower fingers at 5 uA
 
 * GAIN SETTING
 * About 175 kohm between the mirror drains fixes the gain and the output pole above about
@@ -34,6 +34,6 @@ XRG X lag GND sky130_fd_pr__res_high_po w=0.35 l=175
 XCL EAO lag sky130_fd_pr__cap_mim_m3_1 w=70 l=70  $ 9.8 pF, bottom plate off EAO
 
 * EN PULL-UP
-XMEN EAO EN VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; minimum, off with EN high
+XMEN EAO EN VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, off with EN high
 
 .ends ar_amp
