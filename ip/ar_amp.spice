@@ -18,8 +18,8 @@ XM2C EAO REF TAIL GND sky130_fd_pr__nfet_05v0_nvt w=25 l=2 nf=2 ad=3.63 as=7.25 
 XM2D EAO REF TAIL GND sky130_fd_pr__nfet_05v0_nvt w=25 l=2 nf=2 ad=3.63 as=7.25 pd=25.58 ps=51.16
 
 * MIRROR LOAD
-* L = 1 um for flicker area. W is set so that VSG at 22 uA matches the pass VSG at 10 mA
-* within about 30 mV over the corners, which centres the balance at 10 mA.
+* L = 1 um for flicker area. W is set so that the VSG at 22 uA matches the pass's at 10 mA,
+* which centres the balance at 10 mA.
 XM3 X GATE VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=60 l=1 nf=2 ad=8.7 as=17.4 pd=61.16 ps=122.3
 XM4 EAO GATE VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=60 l=1 nf=2 ad=8.7 as=17.4 pd=61.16 ps=122.3
 
@@ -28,7 +28,7 @@ XMRF VIN X GATE GND sky130_fd_pr__nfet_05v0_nvt w=60 l=1 nf=5 ad=8.7 as=10.44 pd
 
 * GAIN SETTING
 * About 175 kohm between the mirror drains fixes the gain and the output pole above about
-* 100 kHz, so the pole holds when the bias falls. The 10 pF in series lifts the gain below
+* 100 kHz, so the pole holds when the bias falls. The 9.8 pF in series lifts the gain below
 * that to the devices' own, for static accuracy; the doublet sits under the 50 mA crossover.
 XRG X lag GND sky130_fd_pr__res_high_po w=0.35 l=175
 XCL EAO lag sky130_fd_pr__cap_mim_m3_1 w=70 l=70  $ 9.8 pF, bottom plate off EAO
