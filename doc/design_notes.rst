@@ -1,8 +1,9 @@
 Design notes
 ============
 
-Each design failure met while building the first transistor-level cut, with its cause and fix. The
-figures are from `signoff sim` runs of the named bench, or from the block benches in benches/block.
+Each design failure met while building the first transistor-level cut, with its cause and fix. Every
+figure here is from the schematic netlists, either from a `signoff sim` run of the named sign-off bench
+or from a block bench in benches/block run with scripts/run_deck.py. None is from a layout or the model.
 
 Amplifier gain too low for the static rows
 ------------------------------------------

@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before any circuit was drawn, and a second time later, by reviewers who had only
 the specification and the plan. Each finding below is a case they worked by hand. The table gives our fix
-and the test or run that covers it; "run" names a bench of signoff/armor_rail.toml.
+and the test or run that covers it, by bench name in signoff/armor_rail.toml. The figures quoted come from
+`signoff run signoff/armor_rail.toml` on the schematic netlists.
 
 First review
 ------------
