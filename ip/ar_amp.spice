@@ -24,7 +24,7 @@ XM3 X GATE VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=60 l=1 nf=2 ad=8.7 as=17.4 pd=
 XM4 EAO GATE VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=60 l=1 nf=2 ad=8.7 as=17.4 pd=61.16 ps=122.3
 
 * FOLLOWER REPLICA
-XMRF VIN X GATE GND sky130_fd_pr__nfet_05v0_nvt w=60 l=1 nf=5 ad=8.7 as=10.44 pd=66.96 ps=80.36 $ five follower fingers at 5 uA
+XMRF VIN X GATE GND sky130_fd_pr__nfet_05v0_nvt w=60 l=1 nf=5 ad=10.44 as=10.44 pd=73.74 ps=73.74 $ five follower fingers at 5 uA
 
 * GAIN SETTING
 * About 175 kohm between the mirror drains fixes the gain and the output pole above about

@@ -2,12 +2,12 @@
 
 * SINK MIRROR
 XMBD IBB IBB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit diode, 5 uA
-XMSK PG IBB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 nf=10 ad=5.8 as=6.38 pd=42.9 ps=47.2 $ 10 units, 50 uA
+XMSK PG IBB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48 $ 10 units, 50 uA
 
 * FOLLOWER
 * W/L = 600 at 50 uA holds the follower in weak inversion, so PG climbs high enough to turn the
 * pass down to 0.1 mA at ff, 125 C. The 12 um fingers at 1 uA each match the replica in ar_amp.
-XMF VIN EAO PG GND sky130_fd_pr__nfet_05v0_nvt w=600 l=1 nf=50 ad=87 as=88.74 pd=643.6 ps=656.4
+XMF VIN EAO PG GND sky130_fd_pr__nfet_05v0_nvt w=600 l=1 nf=50 ad=87 as=90.48 pd=614.5 ps=639.08
 
 * EN PULL-UP
 XMEN PG EN VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ holds PG at VIN with EN low

@@ -40,15 +40,15 @@ RD10 drain10 drain_bus sky130_fd_pr__res_generic_m2 w=20 l=30
 * L = 1 um keeps the array under 30 uA at VSG = 0.6 V (ff, 125 C), so the loop can still turn
 * it down to 0.1 mA below the highest PG that keeps the amplifier's mirror saturated. W = 7.5 mm
 * brings the on-resistance at ss, 125 C back under 4 ohm.
-XM01 drain01 gate01 source01 VIN sky130_fd_pr__pfet_g5v0d10v5 w=750 l=1.0 nf=15 ad=108.75 as=130.5 pd=754.35 ps=905.22  $ 7.5 mm in 150 fingers of 50 um
-XM02 drain02 gate02 source02 VIN sky130_fd_pr__pfet_g5v0d10v5 w=750 l=1.0 nf=15 ad=108.75 as=130.5 pd=754.35 ps=905.22
-XM03 drain03 gate03 source03 VIN sky130_fd_pr__pfet_g5v0d10v5 w=750 l=1.0 nf=15 ad=108.75 as=130.5 pd=754.35 ps=905.22
-XM04 drain04 gate04 source04 VIN sky130_fd_pr__pfet_g5v0d10v5 w=750 l=1.0 nf=15 ad=108.75 as=130.5 pd=754.35 ps=905.22
-XM05 drain05 gate05 source05 VIN sky130_fd_pr__pfet_g5v0d10v5 w=750 l=1.0 nf=15 ad=108.75 as=130.5 pd=754.35 ps=905.22
-XM06 drain06 gate06 source06 VIN sky130_fd_pr__pfet_g5v0d10v5 w=750 l=1.0 nf=15 ad=108.75 as=130.5 pd=754.35 ps=905.22
-XM07 drain07 gate07 source07 VIN sky130_fd_pr__pfet_g5v0d10v5 w=750 l=1.0 nf=15 ad=108.75 as=130.5 pd=754.35 ps=905.22
-XM08 drain08 gate08 source08 VIN sky130_fd_pr__pfet_g5v0d10v5 w=750 l=1.0 nf=15 ad=108.75 as=130.5 pd=754.35 ps=905.22
-XM09 drain09 gate09 source09 VIN sky130_fd_pr__pfet_g5v0d10v5 w=750 l=1.0 nf=15 ad=108.75 as=130.5 pd=754.35 ps=905.22
-XM10 drain10 gate10 source10 VIN sky130_fd_pr__pfet_g5v0d10v5 w=750 l=1.0 nf=15 ad=108.75 as=130.5 pd=754.35 ps=905.22
+XM01 drain01 gate01 source01 VIN sky130_fd_pr__pfet_g5v0d10v5 w=750 l=1.0 nf=15 ad=116 as=116 pd=804.64 ps=804.64  $ 7.5 mm in 150 fingers of 50 um
+XM02 drain02 gate02 source02 VIN sky130_fd_pr__pfet_g5v0d10v5 w=750 l=1.0 nf=15 ad=116 as=116 pd=804.64 ps=804.64
+XM03 drain03 gate03 source03 VIN sky130_fd_pr__pfet_g5v0d10v5 w=750 l=1.0 nf=15 ad=116 as=116 pd=804.64 ps=804.64
+XM04 drain04 gate04 source04 VIN sky130_fd_pr__pfet_g5v0d10v5 w=750 l=1.0 nf=15 ad=116 as=116 pd=804.64 ps=804.64
+XM05 drain05 gate05 source05 VIN sky130_fd_pr__pfet_g5v0d10v5 w=750 l=1.0 nf=15 ad=116 as=116 pd=804.64 ps=804.64
+XM06 drain06 gate06 source06 VIN sky130_fd_pr__pfet_g5v0d10v5 w=750 l=1.0 nf=15 ad=116 as=116 pd=804.64 ps=804.64
+XM07 drain07 gate07 source07 VIN sky130_fd_pr__pfet_g5v0d10v5 w=750 l=1.0 nf=15 ad=116 as=116 pd=804.64 ps=804.64
+XM08 drain08 gate08 source08 VIN sky130_fd_pr__pfet_g5v0d10v5 w=750 l=1.0 nf=15 ad=116 as=116 pd=804.64 ps=804.64
+XM09 drain09 gate09 source09 VIN sky130_fd_pr__pfet_g5v0d10v5 w=750 l=1.0 nf=15 ad=116 as=116 pd=804.64 ps=804.64
+XM10 drain10 gate10 source10 VIN sky130_fd_pr__pfet_g5v0d10v5 w=750 l=1.0 nf=15 ad=116 as=116 pd=804.64 ps=804.64
 
 .ends ar_pass
