@@ -13,6 +13,7 @@ TRIM_TEMP = 27.0
 TRIM_VIN = 3.3
 TARGET = 2.5
 LOAD = 1e-3
+MIRROR = "m.xcore.xamp.xm4.msky130_fd_pr__pfet_g5v0d10v5"
 
 DECK = """trim bench
 .include {header}
@@ -64,6 +65,8 @@ class Die:
             "vout": self.spice.value("v(vout)"),
             "pg": self.spice.value("v(pg)"),
             "iba": self.spice.value("v(xcore.iba)"),
+            "mirror_vsd": self.spice.value(f"@{MIRROR}[vds]"),
+            "mirror_vdsat": self.spice.value(f"@{MIRROR}[vdsat]"),
         }
 
     def switch_resistance(self, code):
@@ -85,6 +88,9 @@ class Die:
             problems.append(f"PG {point['pg']:.3f} V at VIN {self.vin} V")
         if point["iba"] < 0.4:
             problems.append(f"bias node {point['iba']:.3f} V: bias not running")
+        if point["mirror_vsd"] <= point["mirror_vdsat"]:
+            problems.append(f"amplifier mirror in triode (VSD {point['mirror_vsd']:.3f} V, "
+                            f"VDSAT {point['mirror_vdsat']:.3f} V)")
         if problems:
             raise TrimError(f"operating point out of range {where}: " + ", ".join(problems))
 
