@@ -64,7 +64,7 @@ with the temperatures, loads and ESR that the row names).
 | PSRR at 1 kHz, 10 mA | at least 30 dB (stretch 40) | 57.2 dB | slow | schematic | psrr |
 | undershoot, 1 to 50 mA in 1 us | at most 100 mV | 20.7 mV | fast, 10 mohm | schematic | load_step |
 | quiescent current, EN high, no load | at most 340 uA | 129.8 uA | tt | schematic | iq |
-| pass leakage, EN low, 3.6 V, 125 C | at most 1 uA | 0.0021 uA | fast | schematic | shutdown |
+| pass leakage, EN low, 3.6 V, 125 C | at most 1 uA | 0.0022 uA | fast | schematic | shutdown |
 | VOUT at 0.1 mA, code 16 (own row) | 2.45 to 2.55 V | 2.5159 V | fast | schematic | load_reg |
 | VOUT at 0.1 mA less VOUT at 50 mA (own row) | at most 45 mV | 31.2 mV | fast | schematic | load_reg |
 | real-number model against the transistors | at most 3 mV | not built yet | | | model |
