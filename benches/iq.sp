@@ -45,6 +45,7 @@ echo "op point: VOUT $&vo V, PG $&pg V, bias node $&ib V, mirror VSD $&msd V, VD
 let iq = ignd * 1e6
 if $guard > 0
   echo "iq_ua = $&iq"
+  echo "vout_v = $vout"
 else
   echo "guard: operating point out of range, no figure"
 end

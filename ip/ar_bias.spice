@@ -10,11 +10,6 @@ XR1 degen GND GND sky130_fd_pr__res_high_po w=1.41 l=59 $ about 13.7 kohm, sets 
 XM3 pgate pgate VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same unit as the output mirrors
 XM4 ngate pgate VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* A native device at zero VGS sinks 0.05 to 0.13 uA at 125 C, far above the subthreshold
-* current that would otherwise walk the core out of its zero state during a slow ramp.
-* Without it the core starts on leakage at 125 C and a broken start-up goes unnoticed.
-XM7 ngate GND GND GND sky130_fd_pr__nfet_05v0_nvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 20x margin on the zero state at 125 C
-
 * OUTPUT MIRRORS
 XM5 IBA pgate VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1:1, long for output resistance and low flicker
 XM6 IBB pgate VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ saturated down to 0.5 V VSD at slow, -40 C
