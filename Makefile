@@ -3,7 +3,7 @@ VENV := build/venv
 CONFIG := signoff/armor_rail.toml
 BENCHES := power_up bias_start trim dropout stability noise psrr load_step load_reg iq shutdown
 
-.PHONY: check test signoff characterise clean
+.PHONY: check test signoff characterise crossings clean
 
 check: test signoff
 
@@ -23,6 +23,10 @@ characterise:
 	@for bench in $(BENCHES); do \
 	  signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
 	done
+
+# crossings of the supply, temperature and process ranges, outside CI
+crossings:
+	signoff run characterisation/crossings.toml
 
 clean:
 	rm -rf build

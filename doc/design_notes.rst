@@ -79,3 +79,147 @@ These are budgets of the plan, not rows of the specification; every row above is
   light-load PG. The gate pole is still 12 to 20 MHz (amp_ac block bench), above its 8 MHz budget.
 - Pass gate capacitance: about 17 pF saturated and 22 pF in triode against about 10 pF, from the longer
   and wider pass.
+
+Crossings of the ranges
+-----------------------
+
+The sign-off corners pair the slow process with cold and the low supply, and the fast process with hot
+and the high supply. The specification's ranges allow the other pairings too, so we ran the short
+benches once at four crossings, outside CI, from a configuration of their own
+(characterisation/crossings.toml). It has no typical corner, because signoff does not need one there.
+
+==========  =======  ======  ===========  ===========
+corner      process  VIN     temperature  res and cap
+==========  =======  ======  ===========  ===========
+ss_hv_cold  ss       3.6 V   -40 C        high
+ff_lv_hot   ff       2.75 V  125 C        low
+ss_rc_low   ss       2.75 V  -40 C        low
+ff_rc_high  ff       3.6 V   125 C        high
+==========  =======  ======  ===========  ===========
+
+The rows were judged with the command below, which ``make crossings`` also runs::
+
+    signoff run characterisation/crossings.toml
+
+That run leaves out the block benches, since no row uses them, so each block bench was run at each
+corner on its own::
+
+    signoff sim characterisation/crossings.toml BENCH --corner C
+
+Every figure in this section comes from the schematic netlists, none from a layout or the model.
+
+Whole macro
+~~~~~~~~~~~
+
+The column "sign-off corners" gives the least and greatest value over tt, slow and fast from the sign-off
+configuration on the same netlists, at the temperatures that its rows use (-40 and 125 C for enable_start,
+iq and dropout). The dropout row runs at VIN = 2.75 V everywhere, so its ss_hv_cold and ff_lv_hot points
+are the sign-off slow (-40 C) and fast (125 C) points again. The 10 mA loop gain is an extra point
+(``signoff sim characterisation/crossings.toml stability --corner C --at iload=0.01 --at esr=0.01``),
+compared with the 10 mA, 10 mohm points of the sign-off run.
+
+============  ================================  ==========  =========  =========  ==========  ================  =================
+bench         figure                            ss_hv_cold  ff_lv_hot  ss_rc_low  ff_rc_high  sign-off corners  limit
+============  ================================  ==========  =========  =========  ==========  ================  =================
+enable_start  ibias_ua                          3.26        7.82       4.64       5.33        3.19 to 7.98      at least 0.5
+enable_start  inrush_a                          0.776       0.313      0.402      0.556       0.284 to 0.831
+load_reg      vout_0p1ma_v                      2.5006      2.5084     2.4986     2.5115      2.5000 to 2.5130  2.45 to 2.55
+load_reg      vout_50ma_v                       2.4922      2.4773     2.4891     2.4863      2.4847 to 2.4905
+load_reg      regulation_mv                     8.37        31.07      9.51       25.22       9.41 to 28.31     at most 45
+iq            vout_v                            2.5017      2.5117     2.4994     2.5179      2.5007 to 2.5196  2.45 to 2.55
+iq            iq_ua                             118.3       262.8      163.9      183.2       113.9 to 271.5    at most 340 at tt
+dropout       vout_v (VIN = 2.75 V)             2.4905      2.4773     2.4891     2.4792      2.4773 to 2.4905  at least 2.45
+stability     pm_deg (0.1 mA, 10 mohm)          79.4        95.6       78.6       97.8        75.6 to 95.0      at least 45
+stability     pm_deg (0.1 mA, 0.3 ohm)          81.9        96.4       81.5       98.4        78.1 to 95.5      at least 45
+stability     pm_deg (50 mA, 10 mohm)           74.0        84.4       79.4       77.7        76.7 to 80.0      at least 45
+stability     pm_deg (50 mA, 0.3 ohm)           91.5        107.8      131.4      118.3       106.9 to 127.5    at least 45
+stability     ugf_hz (50 mA, 10 mohm)           890k        232k       481k       601k        458k to 721k
+stability     ugf_hz (50 mA, 0.3 ohm)           5.04M       243k       863k       2.42M       755k to 3.92M
+stability     dc_loop_gain_db (50 mA)           69.7        23.6       36.0       60.7        35.8 to 61.2
+stability     dc_loop_gain_db (10 mA, 10 mohm)  76.7        43.1       59.5       68.1        59.6 to 70.2
+stability     gain_margin_db, least             32.1        42.7       43.8       30.7        34.1 to 38.4
+psrr          psrr_1k_db                        78.4        42.6       56.2       96.3        57.2 to 70.0      at least 30
+psrr          psrr_100k_db                      64.5        43.3       55.8       63.5        53.6 to 66.1
+============  ================================  ==========  =========  =========  ==========  ================  =================
+
+Blocks
+~~~~~~
+
+The block benches have no rows. The column "slow and fast" comes from the same configuration, with
+ss_hv_cold run at ``--at vdd=2.75`` and ff_lv_hot at ``--at vdd=3.6``, which are exactly those two
+corners. The block benches feed ar_amp and ar_buffer from ideal 5 uA sources, so the passives reach them
+only through the amplifier's lag network. The bias spread is carried by the whole-macro benches. The
+other figures that the block benches print (the other trim codes, the balance points and the EN-low
+currents of ar_amp and ar_buffer) come from the same commands.
+
+===============  =====================  ==========  =========  =========  ==========  ==================
+bench            figure                 ss_hv_cold  ff_lv_hot  ss_rc_low  ff_rc_high  slow and fast
+===============  =====================  ==========  =========  =========  ==========  ==================
+bias_en          ion_ua                 3.32        7.85       4.65       5.44        3.20 to 8.10
+bias_en          ioff_ua                0.00011     0.00090    0.00009    0.00092     0.00009 to 0.00092
+amp_ac           dc_gain_db             46.8        42.7       47.7       41.5        41.5 to 47.7
+amp_ac           amp_pole_hz            17.4k       21.2k      20.6k      18.5k       15.9k to 24.0k
+amp_ac           gate_pole_hz           20.9M       11.4M      20.0M      12.3M       12.3M to 20.0M
+amp_ac           vsys_vout_mv           -1.73       -4.96      -1.88      -4.61       -1.88 to -4.60
+amp_ac           iq_amp_ua              49.8        49.1       49.7       49.1        49.1 to 49.7
+amp_ac           iq_buf_ua              51.8        50.2       51.2       50.6        50.6 to 51.2
+amp_ac           headroom_v             0.679       0.415      0.583      0.514       0.514 to 0.583
+buffer_headroom  headroom_v             0.645       0.344      0.548      0.444       0.444 to 0.548
+buffer_headroom  pg_min_v               0.0002      0.084      0.0001     0.089       0.0001 to 0.089
+buffer_headroom  ipass_at_pg_max_ua     0.0001      0.372      0.00001    2.29        0.00001 to 2.29
+divider_codes    r1_kohm                185.3       152.1      138.8      203.2       152.1 to 185.3
+divider_codes    trim_unit_ohm          420         342        317        455         342 to 420
+divider_codes    ron_swN_frac, largest  0.0091      0.0212     0.0145     0.0131      0.0109 to 0.0175
+divider_codes    switch_err16_mv        -1.18       -2.69      -1.88      -1.69       -1.42 to -2.23
+divider_codes    switch_err31_mv        -2.62       -5.93      -4.14      -3.73       -3.12 to -4.96
+divider_codes    vout_code00            2.3778      2.3801     2.3761     2.3817      2.3778 to 2.3801
+divider_codes    vout_code16            2.4983      2.4984     2.4963     2.5005      2.4980 to 2.4988
+divider_codes    vout_code31            2.6292      2.6267     2.6271     2.6295      2.6277 to 2.6287
+divider_codes    switch_off_leak_na     0.00001     4.94       0.00001    4.92        0.00001 to 4.94
+divider_codes    idiv_ua                9.17        11.17      12.24      8.37        9.17 to 11.17
+pass_dc          ron_ohm                2.46        3.49       2.44       3.52        2.46 to 3.49
+pass_dc          i_vsg06_ua             0.00004     24.8       0.00003    28.7        0.00003 to 28.7
+pass_dc          leak_ua                0.00004     0.0021     0.00003    0.0022      0.00003 to 0.0022
+pass_dc          cgate_pf               14.2        18.9       14.3       16.8        14.3 to 16.8
+pass_dc          cgate_triode_pf        22.2        22.4       22.2       22.4        22.2 to 22.4
+===============  =====================  ==========  =========  =========  ==========  ==================
+
+What the crossings show
+~~~~~~~~~~~~~~~~~~~~~~~
+
+Every row holds at all four crossings. The points that moved:
+
+- PSRR at 1 kHz falls to 42.6 dB at ff_lv_hot, 14.5 dB under the sign-off least (57.2 dB at slow) and
+  12.6 dB above the limit. It follows the 10 mA loop gain, which is 43.1 dB there and at least 59.5 dB
+  elsewhere. Our reading is that at VIN = 2.75 V the pass has 0.25 V across it, and fast and hot it
+  needs only about 1.1 V of VSG at 10 mA, so it runs in triode with a low output resistance and the
+  loop gain drops with it. The 40 dB stretch row would keep 2.6 dB there. We read the 96.3 dB at
+  ff_rc_high as two feed paths cancelling near 1 kHz rather than as margin, since its 100 kHz figure is
+  ordinary. That case was not looked into further.
+- Load regulation is 31.07 mV at ff_lv_hot (limit 45 mV), 2.8 mV over the sign-off worst, and the 50 mA
+  loop gain there is 23.6 dB, for the same reason. The phase margin rises as that gain falls.
+- The least phase margin is 74.0 degrees at ss_hv_cold, 50 mA and 10 mohm, 1.6 degrees under the
+  sign-off least, with the crossover at 890 kHz. With 0.3 ohm of ESR the crossover at ss_hv_cold reaches
+  5.0 MHz, beyond the plan's 1.5 MHz, as it already does at tt (3.9 MHz) and fast (3.0 MHz). The margins
+  there are 91.5 degrees and 39.1 dB.
+- The trim switches miss the plan's on-resistance budget at ff_lv_hot. The largest switch is 0.0212 of
+  its segment against 0.02. The budget is stated at slow, 125 C and 2.75 V, where the same bench gives
+  0.0176 (``--corner ss_hv_cold --at vdd=2.75 --at temp=125``). That point takes the segments at res
+  high, their largest, while the crossing puts a hot switch with low gate drive across low segments.
+  One point beyond the four crossings, ss with res low at 125 C and 2.75 V
+  (``--corner ss_rc_low --at temp=125``), gives 0.0233. From the trim point (27 C and 3.3 V, same process
+  and passives, ``--at temp=27 --at vdd=3.3``) to either hot point the switch error moves by at most
+  2.1 mV at code 31 and 1.0 mV at code 16, inside the 3 mV that the trim budget gives the switches. The
+  trim bench itself was not run at the crossings. The miss stands, and the netlists are unchanged.
+- ar_buffer's headroom (VIN less the highest PG) falls to 0.344 V at ff_lv_hot against 0.444 V at fast,
+  yet the pass then carries only 0.37 uA, far under the plan's 0.1 mA, and VOUT at 0.1 mA stays at
+  2.5084 V with the mirror saturated. With no load the mirror comes closest to triode, among the
+  crossings, at ff_rc_high (VSD 0.219 V against a VDSAT of 0.164 V), which is still looser than the
+  sign-off fast, 125 C point (0.228 against 0.194 V).
+- The enable inrush peaks at 0.776 A at ss_hv_cold, inside what the sign-off corners already give.
+- The misses under "Budgets not met in the first cut" stand at the crossings as at the sign-off corners.
+  The pass gate reads 18.9 pF at ff_lv_hot, where 0.25 V across the pass puts the saturated test point
+  near triode.
+
+Not run at the crossings: power_up, bias_start, trim and its mismatch samples, noise, load_step,
+shutdown and the amplifier noise block bench.

@@ -44,7 +44,8 @@ XR2_18 r2_17 seg16 GND sky130_fd_pr__res_high_po w=5.73 l=5.42
 
 * TRIM SEGMENTS
 * A high TRIM pin shorts its segment. The widths hold each switch under 0.02 of its
-* segment at ss, 125 C and 2.75 V gate drive (about 3500 ohm um at L = 0.5 um).
+* segment with a hot switch, low-corner resistors and 2.75 V of gate drive (ss transistors with
+* res low at 125 C is the worst crossing). Every switch is built of 35 um fingers.
 
 XT16_01 seg16 s16_01 GND sky130_fd_pr__res_high_po w=5.73 l=5.42
 XT16_02 s16_01 s16_02 GND sky130_fd_pr__res_high_po w=5.73 l=5.42
@@ -62,7 +63,7 @@ XT16_13 s16_12 s16_13 GND sky130_fd_pr__res_high_po w=5.73 l=5.42
 XT16_14 s16_13 s16_14 GND sky130_fd_pr__res_high_po w=5.73 l=5.42
 XT16_15 s16_14 s16_15 GND sky130_fd_pr__res_high_po w=5.73 l=5.42
 XT16_16 s16_15 seg8 GND sky130_fd_pr__res_high_po w=5.73 l=5.42
-XS4 seg16 TRIM4 seg8 GND sky130_fd_pr__nfet_g5v0d10v5 w=28 l=0.5 nf=1 ad=8.12 as=8.12 pd=56.58 ps=56.58  $ 16-unit segment
+XS4 seg16 TRIM4 seg8 GND sky130_fd_pr__nfet_g5v0d10v5 w=35 l=0.5 nf=1 ad=10.15 as=10.15 pd=70.58 ps=70.58  $ 16-unit segment
 
 XT8_01 seg8 s8_01 GND sky130_fd_pr__res_high_po w=5.73 l=5.42
 XT8_02 s8_01 s8_02 GND sky130_fd_pr__res_high_po w=5.73 l=5.42
@@ -72,20 +73,20 @@ XT8_05 s8_04 s8_05 GND sky130_fd_pr__res_high_po w=5.73 l=5.42
 XT8_06 s8_05 s8_06 GND sky130_fd_pr__res_high_po w=5.73 l=5.42
 XT8_07 s8_06 s8_07 GND sky130_fd_pr__res_high_po w=5.73 l=5.42
 XT8_08 s8_07 seg4 GND sky130_fd_pr__res_high_po w=5.73 l=5.42
-XS3 seg8 TRIM3 seg4 GND sky130_fd_pr__nfet_g5v0d10v5 w=56 l=0.5 nf=1 ad=16.24 as=16.24 pd=112.58 ps=112.58  $ 8-unit segment
+XS3 seg8 TRIM3 seg4 GND sky130_fd_pr__nfet_g5v0d10v5 w=70 l=0.5 nf=2 ad=10.15 as=20.3 pd=70.58 ps=141.16  $ 8-unit segment
 
 XT4_01 seg4 s4_01 GND sky130_fd_pr__res_high_po w=5.73 l=5.42
 XT4_02 s4_01 s4_02 GND sky130_fd_pr__res_high_po w=5.73 l=5.42
 XT4_03 s4_02 s4_03 GND sky130_fd_pr__res_high_po w=5.73 l=5.42
 XT4_04 s4_03 seg2 GND sky130_fd_pr__res_high_po w=5.73 l=5.42
-XS2 seg4 TRIM2 seg2 GND sky130_fd_pr__nfet_g5v0d10v5 w=111 l=0.5 nf=2 ad=16.095 as=32.19 pd=111.58 ps=223.16  $ 4-unit segment
+XS2 seg4 TRIM2 seg2 GND sky130_fd_pr__nfet_g5v0d10v5 w=140 l=0.5 nf=4 ad=20.3 as=30.45 pd=141.16 ps=211.74  $ 4-unit segment
 
 XT2_01 seg2 s2_01 GND sky130_fd_pr__res_high_po w=5.73 l=5.42
 XT2_02 s2_01 seg1 GND sky130_fd_pr__res_high_po w=5.73 l=5.42
-XS1 seg2 TRIM1 seg1 GND sky130_fd_pr__nfet_g5v0d10v5 w=223 l=0.5 nf=3 ad=43.113 as=43.113 pd=298.493 ps=298.493  $ 2-unit segment
+XS1 seg2 TRIM1 seg1 GND sky130_fd_pr__nfet_g5v0d10v5 w=280 l=0.5 nf=8 ad=40.6 as=50.75 pd=282.32 ps=352.9  $ 2-unit segment
 
 XT1_01 seg1 GND GND sky130_fd_pr__res_high_po w=5.73 l=5.42
-XS0 seg1 TRIM0 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=445 l=0.5 nf=5 ad=77.43 as=77.43 pd=535.74 ps=535.74  $ 1-unit segment
+XS0 seg1 TRIM0 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=560 l=0.5 nf=16 ad=81.2 as=91.35 pd=564.64 ps=635.22  $ 1-unit segment
 
 * FEED-FORWARD CAPACITOR
 * The top plate (c0) is on FB and the bottom plate (c1) on VOUT, so the bottom plate's substrate
