@@ -1,7 +1,7 @@
 PYTHON ?= python3
 VENV := build/venv
 CONFIG := signoff/armor_rail.toml
-BENCHES := power_up bias_start trim dropout stability noise psrr load_step load_reg iq shutdown
+BENCHES := power_up bias_start enable_start trim dropout stability noise psrr load_step load_reg iq shutdown
 
 .PHONY: check test signoff characterise crossings clean
 

@@ -1,35 +1,59 @@
-bias_start: ar_bias into its receiving diodes after a 10 ms VIN ramp
-.include ip/ar_bias.spice
+ARMOR-RAIL bias start-up after a 10 ms VIN ramp from 0 V, EN tied to VIN, code 16, 1 mA
+.include ip/armor_rail.spice
+.param esr=10m
 
-* SUPPLY AND ENABLE
-VIN vin 0 PWL(0 0 10m {vdd})
-REN vin en 1k
+* SUPPLY AND PINS
+Vin vin 0 pwl(0 0 10m {vdd})
+Ren vin en 1k
+Vref vrefsrc 0 dc 0.8
+Rref vrefsrc vref 10k
+Rt0 t0 0 1k
+Rt1 t1 0 1k
+Rt2 t2 0 1k
+Rt3 t3 0 1k
+Rt4 vin t4 1k
 
-* BIAS INTO THE AMPLIFIER TAIL AND BUFFER SINK DIODES
-XBIAS vin 0 en iba ibb ar_bias
-VAMPA iba tail 0
-XTAIL tail tail 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-VAMPB ibb sink 0
-XSINK sink sink 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* MACRO AND LOAD
+x1 vin vout 0 vref en t0 t1 t2 t3 t4 armor_rail
+Cout vout vesr 1u
+Resr vesr 0 {esr}
+* the load eases off below 0.5 V so the ramp does not pull VOUT negative
+Bload vout 0 i = 1m * min(1, max(v(vout), 0) / 0.5)
+
+* BIAS CURRENT REPLICA
+* A copy of the beta multiplier's resistor with the same voltage across it carries the same current,
+* which reads the bias without a device probe.
+Brep rtop 0 v = v(x1.xcore.xbias.degen)
+XRREP rtop 0 0 sky130_fd_pr__res_high_po w=1.41 l=59
 
 .control
 set num_threads=1
-save i(vampa) i(vampb) i(vin) @m.xbias.xm11.msky130_fd_pr__pfet_g5v0d10v5[id]
+save v(vout) v(vin) v(x1.pg) v(x1.xcore.iba) v(x1.fb) v(vref) i(vin) i(brep)
 
 * The operating point is taken at VIN = 0, so the core leaves its zero state only through the start-up.
 tran 10u 12m
+meas tran ibias avg i(brep) from=11.5m to=12m
+meas tran isupply avg i(vin) from=11.5m to=12m
 
-meas tran ia avg i(vampa) from=11.5m to=12m
-meas tran ib avg i(vampb) from=11.5m to=12m
-meas tran isup avg i(vin) from=11.5m to=12m
-meas tran istart avg @m.xbias.xm11.msky130_fd_pr__pfet_g5v0d10v5[id] from=11.5m to=12m
-let ibias_ua = 1e6 * ia
-let ibias_b_ua = 1e6 * ib
-let istart_ua = 1e6 * abs(istart)
-let isupply_ua = -1e6 * isup
-echo "ibias_ua = $&ibias_ua"
-echo "ibias_b_ua = $&ibias_b_ua"
-echo "istart_ua = $&istart_ua"
-echo "isupply_ua = $&isupply_ua"
+* OPERATING-POINT GUARD
+meas tran vo avg v(vout) from=11.5m to=12m
+meas tran vi avg v(vin) from=11.5m to=12m
+meas tran pg avg v(x1.pg) from=11.5m to=12m
+meas tran ib avg v(x1.xcore.iba) from=11.5m to=12m
+meas tran fb avg v(x1.fb) from=11.5m to=12m
+meas tran vr avg v(vref) from=11.5m to=12m
+let balance = abs(fb - vr)
+let ok = (vo gt 2.375) and (vo lt 2.625) and (pg gt 0.2) and (pg lt vi - 0.3) and (ib gt 0.4) and (balance lt 0.01)
+set guard = "$&ok"
+echo "op point: VOUT $&vo V, PG $&pg V, bias node $&ib V, FB less REF $&balance V"
+
+let ibias_ua = -1e6 * ibias
+let isupply_ua = -1e6 * isupply
+if $guard > 0
+  echo "ibias_ua = $&ibias_ua"
+  echo "isupply_ua = $&isupply_ua"
+else
+  echo "guard: operating point out of range, no figure"
+end
 .endc
 .end

@@ -23,7 +23,7 @@ Resr vesr 0 {esr}
 
 .control
 set num_threads=1
-save v(vout) v(vin) v(x1.pg) v(x1.xcore.iba) i(vin) i(vcap)
+save v(vout) v(vin) v(x1.pg) v(x1.xcore.iba) i(vin) i(vcap) v(x1.fb) v(vref)
 tran 0.5u 800u
 let iground = -i(vin) - i(vcap)
 meas tran ignd avg iground from=700u to=800u
@@ -33,14 +33,15 @@ meas tran vo avg v(vout) from=780u to=800u
 meas tran vi avg v(vin) from=780u to=800u
 meas tran pg avg v(x1.pg) from=780u to=800u
 meas tran ib avg v(x1.xcore.iba) from=780u to=800u
-let msd = @m.x1.xcore.xamp.xm4.msky130_fd_pr__pfet_g5v0d10v5[vds]
-let msat = @m.x1.xcore.xamp.xm4.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
-let ok = (vo gt 2.375) and (vo lt 2.625) and (pg gt 0.2) and (pg lt vi - 0.3) and (ib gt 0.4) and (msd gt msat)
+meas tran fb avg v(x1.fb) from=780u to=800u
+meas tran vr avg v(vref) from=780u to=800u
+let balance = abs(fb - vr)
+let ok = (vo gt 2.375) and (vo lt 2.625) and (pg gt 0.2) and (pg lt vi - 0.3) and (ib gt 0.4) and (balance lt 0.01)
 let headroom = vi - pg
 set guard = "$&ok"
 set vout = "$&vo"
 set headroom = "$&headroom"
-echo "op point: VOUT $&vo V, PG $&pg V, bias node $&ib V, mirror VSD $&msd V, VDSAT $&msat V"
+echo "op point: VOUT $&vo V, PG $&pg V, bias node $&ib V, FB less REF $&balance V"
 
 let iq = ignd * 1e6
 if $guard > 0

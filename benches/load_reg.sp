@@ -21,7 +21,7 @@ Iload vout 0 dc 0.1m
 
 .control
 set num_threads=1
-save v(vout) v(vin) v(x1.pg) v(x1.xcore.iba)
+save v(vout) v(vin) v(x1.pg) v(x1.xcore.iba) v(x1.fb) v(vref)
 
 * 0.1mA
 alter iload dc = 0.1m
@@ -30,14 +30,15 @@ let vo = v(vout)
 let vi = v(vin)
 let pg = v(x1.pg)
 let ib = v(x1.xcore.iba)
-let msd = @m.x1.xcore.xamp.xm4.msky130_fd_pr__pfet_g5v0d10v5[vds]
-let msat = @m.x1.xcore.xamp.xm4.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
-let ok = (vo gt 2.375) and (vo lt 2.625) and (pg gt 0.2) and (pg lt vi - 0.3) and (ib gt 0.4) and (msd gt msat)
+let fb = v(x1.fb)
+let vr = v(vref)
+let balance = abs(fb - vr)
+let ok = (vo gt 2.375) and (vo lt 2.625) and (pg gt 0.2) and (pg lt vi - 0.3) and (ib gt 0.4) and (balance lt 0.01)
 let headroom = vi - pg
 set guard = "$&ok"
 set vout = "$&vo"
 set headroom = "$&headroom"
-echo "op point: VOUT $&vo V, PG $&pg V, bias node $&ib V, mirror VSD $&msd V, VDSAT $&msat V"
+echo "op point: VOUT $&vo V, PG $&pg V, bias node $&ib V, FB less REF $&balance V"
 set guard_0p1ma = "$guard"
 set vout_0p1ma = "$vout"
 
@@ -48,14 +49,15 @@ let vo = v(vout)
 let vi = v(vin)
 let pg = v(x1.pg)
 let ib = v(x1.xcore.iba)
-let msd = @m.x1.xcore.xamp.xm4.msky130_fd_pr__pfet_g5v0d10v5[vds]
-let msat = @m.x1.xcore.xamp.xm4.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
-let ok = (vo gt 2.375) and (vo lt 2.625) and (pg gt 0.2) and (pg lt vi - 0.3) and (ib gt 0.4) and (msd gt msat)
+let fb = v(x1.fb)
+let vr = v(vref)
+let balance = abs(fb - vr)
+let ok = (vo gt 2.375) and (vo lt 2.625) and (pg gt 0.2) and (pg lt vi - 0.3) and (ib gt 0.4) and (balance lt 0.01)
 let headroom = vi - pg
 set guard = "$&ok"
 set vout = "$&vo"
 set headroom = "$&headroom"
-echo "op point: VOUT $&vo V, PG $&pg V, bias node $&ib V, mirror VSD $&msd V, VDSAT $&msat V"
+echo "op point: VOUT $&vo V, PG $&pg V, bias node $&ib V, FB less REF $&balance V"
 set guard_1ma = "$guard"
 set vout_1ma = "$vout"
 
@@ -66,14 +68,15 @@ let vo = v(vout)
 let vi = v(vin)
 let pg = v(x1.pg)
 let ib = v(x1.xcore.iba)
-let msd = @m.x1.xcore.xamp.xm4.msky130_fd_pr__pfet_g5v0d10v5[vds]
-let msat = @m.x1.xcore.xamp.xm4.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
-let ok = (vo gt 2.375) and (vo lt 2.625) and (pg gt 0.2) and (pg lt vi - 0.3) and (ib gt 0.4) and (msd gt msat)
+let fb = v(x1.fb)
+let vr = v(vref)
+let balance = abs(fb - vr)
+let ok = (vo gt 2.375) and (vo lt 2.625) and (pg gt 0.2) and (pg lt vi - 0.3) and (ib gt 0.4) and (balance lt 0.01)
 let headroom = vi - pg
 set guard = "$&ok"
 set vout = "$&vo"
 set headroom = "$&headroom"
-echo "op point: VOUT $&vo V, PG $&pg V, bias node $&ib V, mirror VSD $&msd V, VDSAT $&msat V"
+echo "op point: VOUT $&vo V, PG $&pg V, bias node $&ib V, FB less REF $&balance V"
 set guard_10ma = "$guard"
 set vout_10ma = "$vout"
 
@@ -84,14 +87,15 @@ let vo = v(vout)
 let vi = v(vin)
 let pg = v(x1.pg)
 let ib = v(x1.xcore.iba)
-let msd = @m.x1.xcore.xamp.xm4.msky130_fd_pr__pfet_g5v0d10v5[vds]
-let msat = @m.x1.xcore.xamp.xm4.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
-let ok = (vo gt 2.375) and (vo lt 2.625) and (pg gt 0.2) and (pg lt vi - 0.3) and (ib gt 0.4) and (msd gt msat)
+let fb = v(x1.fb)
+let vr = v(vref)
+let balance = abs(fb - vr)
+let ok = (vo gt 2.375) and (vo lt 2.625) and (pg gt 0.2) and (pg lt vi - 0.3) and (ib gt 0.4) and (balance lt 0.01)
 let headroom = vi - pg
 set guard = "$&ok"
 set vout = "$&vo"
 set headroom = "$&headroom"
-echo "op point: VOUT $&vo V, PG $&pg V, bias node $&ib V, mirror VSD $&msd V, VDSAT $&msat V"
+echo "op point: VOUT $&vo V, PG $&pg V, bias node $&ib V, FB less REF $&balance V"
 set guard_50ma = "$guard"
 set vout_50ma = "$vout"
 

@@ -21,7 +21,7 @@ Iload vout 0 pwl(0 1m 20u 1m 21u 50m 120u 50m 121u 1m 300u 1m)
 
 .control
 set num_threads=1
-save v(vout) v(vin) v(x1.pg) v(x1.xcore.iba)
+save v(vout) v(vin) v(x1.pg) v(x1.xcore.iba) v(x1.fb) v(vref)
 op
 
 * OPERATING-POINT GUARD
@@ -29,14 +29,15 @@ let vo = v(vout)
 let vi = v(vin)
 let pg = v(x1.pg)
 let ib = v(x1.xcore.iba)
-let msd = @m.x1.xcore.xamp.xm4.msky130_fd_pr__pfet_g5v0d10v5[vds]
-let msat = @m.x1.xcore.xamp.xm4.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
-let ok = (vo gt 2.375) and (vo lt 2.625) and (pg gt 0.2) and (pg lt vi - 0.3) and (ib gt 0.4) and (msd gt msat)
+let fb = v(x1.fb)
+let vr = v(vref)
+let balance = abs(fb - vr)
+let ok = (vo gt 2.375) and (vo lt 2.625) and (pg gt 0.2) and (pg lt vi - 0.3) and (ib gt 0.4) and (balance lt 0.01)
 let headroom = vi - pg
 set guard = "$&ok"
 set vout = "$&vo"
 set headroom = "$&headroom"
-echo "op point: VOUT $&vo V, PG $&pg V, bias node $&ib V, mirror VSD $&msd V, VDSAT $&msat V"
+echo "op point: VOUT $&vo V, PG $&pg V, bias node $&ib V, FB less REF $&balance V"
 tran 20n 300u
 meas tran vbefore avg v(vout) from=10u to=20u
 meas tran vlow min v(vout) from=20u to=120u

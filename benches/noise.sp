@@ -19,82 +19,81 @@ Cout vout vesr 1u
 Resr vesr 0 {esr}
 Iload vout 0 dc {iload}
 
-* CHANNEL-NOISE PROBES
-* A fully-on nfet_g5v0d10v5 (trim and EN switches) has no usable channel noise in the kit, so each gets a unit
-* current between drain and source; the post script turns its gds and this transfer into noise.
-Ip_xs4 x1.xcore.xdiv.seg16 x1.xcore.xdiv.seg8 dc 0 ac 0
-Ip_xs3 x1.xcore.xdiv.seg8 x1.xcore.xdiv.seg4 dc 0 ac 0
-Ip_xs2 x1.xcore.xdiv.seg4 x1.xcore.xdiv.seg2 dc 0 ac 0
-Ip_xs1 x1.xcore.xdiv.seg2 x1.xcore.xdiv.seg1 dc 0 ac 0
-Ip_xs0 x1.xcore.xdiv.seg1 0 dc 0 ac 0
-Ip_xm14 x1.xcore.xbias.kick 0 dc 0 ac 0
+* CHANNEL-NOISE INJECTIONS
+* A fully-on nfet_g5v0d10v5 (trim and EN switches) has no usable channel noise in the kit. Each such
+* switch gets a unit current across its two nets, and the post script takes its conductance and its
+* transfer to VOUT from the response.
+Iseg16 x1.xcore.xdiv.seg16 x1.xcore.xdiv.seg8 dc 0 ac 0
+Iseg8 x1.xcore.xdiv.seg8 x1.xcore.xdiv.seg4 dc 0 ac 0
+Iseg4 x1.xcore.xdiv.seg4 x1.xcore.xdiv.seg2 dc 0 ac 0
+Iseg2 x1.xcore.xdiv.seg2 x1.xcore.xdiv.seg1 dc 0 ac 0
+Iseg1 x1.xcore.xdiv.seg1 0 dc 0 ac 0
+Ikick x1.xcore.xbias.kick 0 dc 0 ac 0
 
 .control
 set num_threads=1
 set filetype=ascii
 op
-let gds_xs4 = @m.x1.xcore.xdiv.xs4.msky130_fd_pr__nfet_g5v0d10v5[gds]
-let gds_xs3 = @m.x1.xcore.xdiv.xs3.msky130_fd_pr__nfet_g5v0d10v5[gds]
-let gds_xs2 = @m.x1.xcore.xdiv.xs2.msky130_fd_pr__nfet_g5v0d10v5[gds]
-let gds_xs1 = @m.x1.xcore.xdiv.xs1.msky130_fd_pr__nfet_g5v0d10v5[gds]
-let gds_xs0 = @m.x1.xcore.xdiv.xs0.msky130_fd_pr__nfet_g5v0d10v5[gds]
-let gds_xm14 = @m.x1.xcore.xbias.xm14.msky130_fd_pr__nfet_g5v0d10v5[gds]
 
 * OPERATING-POINT GUARD
 let vo = v(vout)
 let vi = v(vin)
 let pg = v(x1.pg)
 let ib = v(x1.xcore.iba)
-let msd = @m.x1.xcore.xamp.xm4.msky130_fd_pr__pfet_g5v0d10v5[vds]
-let msat = @m.x1.xcore.xamp.xm4.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
-let ok = (vo gt 2.375) and (vo lt 2.625) and (pg gt 0.2) and (pg lt vi - 0.3) and (ib gt 0.4) and (msd gt msat)
-let headroom = vi - pg
+let balance = abs(v(x1.fb) - v(vref))
+let ok = (vo gt 2.375) and (vo lt 2.625) and (pg gt 0.2) and (pg lt vi - 0.3) and (ib gt 0.4) and (balance lt 0.01)
 set guard = "$&ok"
-set vout = "$&vo"
-set headroom = "$&headroom"
-echo "op point: VOUT $&vo V, PG $&pg V, bias node $&ib V, mirror VSD $&msd V, VDSAT $&msat V"
+echo "op point: VOUT $&vo V, PG $&pg V, bias node $&ib V, FB less REF $&balance V"
 
+* The expanded listing gives the post script each device's drain and source nets.
 if $guard > 0
-  echo "noise_candidate m.x1.xcore.xdiv.xs4.msky130_fd_pr__nfet_g5v0d10v5 inject_xs4.dat $&gds_xs4"
-  echo "noise_candidate m.x1.xcore.xdiv.xs3.msky130_fd_pr__nfet_g5v0d10v5 inject_xs3.dat $&gds_xs3"
-  echo "noise_candidate m.x1.xcore.xdiv.xs2.msky130_fd_pr__nfet_g5v0d10v5 inject_xs2.dat $&gds_xs2"
-  echo "noise_candidate m.x1.xcore.xdiv.xs1.msky130_fd_pr__nfet_g5v0d10v5 inject_xs1.dat $&gds_xs1"
-  echo "noise_candidate m.x1.xcore.xdiv.xs0.msky130_fd_pr__nfet_g5v0d10v5 inject_xs0.dat $&gds_xs0"
-  echo "noise_candidate m.x1.xcore.xbias.xm14.msky130_fd_pr__nfet_g5v0d10v5 inject_xm14.dat $&gds_xm14"
+  listing expand
   noise v(vout) vref dec 20 10 100k 1
   setplot noise1
   write noise.raw
   alter vref acmag=0
-  alter ip_xs4 acmag=1
+  alter iseg16 acmag=1
   ac dec 20 10 100k
-  let z = v(vout)
-  wrdata inject_xs4.dat z
-  alter ip_xs4 acmag=0
-  alter ip_xs3 acmag=1
+  let transfer = v(vout)
+  let local = v(x1.xcore.xdiv.seg8) - v(x1.xcore.xdiv.seg16)
+  wrdata inject_seg16.dat transfer local
+  echo "noise_candidate iseg16 inject_seg16.dat"
+  alter iseg16 acmag=0
+  alter iseg8 acmag=1
   ac dec 20 10 100k
-  let z = v(vout)
-  wrdata inject_xs3.dat z
-  alter ip_xs3 acmag=0
-  alter ip_xs2 acmag=1
+  let transfer = v(vout)
+  let local = v(x1.xcore.xdiv.seg4) - v(x1.xcore.xdiv.seg8)
+  wrdata inject_seg8.dat transfer local
+  echo "noise_candidate iseg8 inject_seg8.dat"
+  alter iseg8 acmag=0
+  alter iseg4 acmag=1
   ac dec 20 10 100k
-  let z = v(vout)
-  wrdata inject_xs2.dat z
-  alter ip_xs2 acmag=0
-  alter ip_xs1 acmag=1
+  let transfer = v(vout)
+  let local = v(x1.xcore.xdiv.seg2) - v(x1.xcore.xdiv.seg4)
+  wrdata inject_seg4.dat transfer local
+  echo "noise_candidate iseg4 inject_seg4.dat"
+  alter iseg4 acmag=0
+  alter iseg2 acmag=1
   ac dec 20 10 100k
-  let z = v(vout)
-  wrdata inject_xs1.dat z
-  alter ip_xs1 acmag=0
-  alter ip_xs0 acmag=1
+  let transfer = v(vout)
+  let local = v(x1.xcore.xdiv.seg1) - v(x1.xcore.xdiv.seg2)
+  wrdata inject_seg2.dat transfer local
+  echo "noise_candidate iseg2 inject_seg2.dat"
+  alter iseg2 acmag=0
+  alter iseg1 acmag=1
   ac dec 20 10 100k
-  let z = v(vout)
-  wrdata inject_xs0.dat z
-  alter ip_xs0 acmag=0
-  alter ip_xm14 acmag=1
+  let transfer = v(vout)
+  let local = -v(x1.xcore.xdiv.seg1)
+  wrdata inject_seg1.dat transfer local
+  echo "noise_candidate iseg1 inject_seg1.dat"
+  alter iseg1 acmag=0
+  alter ikick acmag=1
   ac dec 20 10 100k
-  let z = v(vout)
-  wrdata inject_xm14.dat z
-  alter ip_xm14 acmag=0
+  let transfer = v(vout)
+  let local = -v(x1.xcore.xbias.kick)
+  wrdata inject_kick.dat transfer local
+  echo "noise_candidate ikick inject_kick.dat"
+  alter ikick acmag=0
 else
   echo "guard: operating point out of range, no figure"
 end

@@ -22,7 +22,7 @@ Bload vout 0 i = {iload} * min(1, max(v(vout), 0) / 0.5)
 
 .control
 set num_threads=1
-save v(vout) v(vin) v(x1.pg) v(x1.xcore.iba)
+save v(vout) v(vin) v(x1.pg) v(x1.xcore.iba) v(x1.fb) v(vref)
 tran 0.2u 600u
 
 * OPERATING-POINT GUARD
@@ -30,14 +30,15 @@ meas tran vo avg v(vout) from=580u to=600u
 meas tran vi avg v(vin) from=580u to=600u
 meas tran pg avg v(x1.pg) from=580u to=600u
 meas tran ib avg v(x1.xcore.iba) from=580u to=600u
-let msd = @m.x1.xcore.xamp.xm4.msky130_fd_pr__pfet_g5v0d10v5[vds]
-let msat = @m.x1.xcore.xamp.xm4.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
-let ok = (vo gt 2.375) and (vo lt 2.625) and (pg gt 0.2) and (pg lt vi - 0.3) and (ib gt 0.4) and (msd gt msat)
+meas tran fb avg v(x1.fb) from=580u to=600u
+meas tran vr avg v(vref) from=580u to=600u
+let balance = abs(fb - vr)
+let ok = (vo gt 2.375) and (vo lt 2.625) and (pg gt 0.2) and (pg lt vi - 0.3) and (ib gt 0.4) and (balance lt 0.01)
 let headroom = vi - pg
 set guard = "$&ok"
 set vout = "$&vo"
 set headroom = "$&headroom"
-echo "op point: VOUT $&vo V, PG $&pg V, bias node $&ib V, mirror VSD $&msd V, VDSAT $&msat V"
+echo "op point: VOUT $&vo V, PG $&pg V, bias node $&ib V, FB less REF $&balance V"
 
 if $guard > 0
   echo "vout_v = $vout"

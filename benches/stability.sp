@@ -28,7 +28,7 @@ Iload vout 0 dc {iload}
 
 .control
 set num_threads=1
-save v(vout) v(vin) v(pg) v(xcore.iba) v(fb) v(fba) i(vprobe)
+save v(vout) v(vin) v(pg) v(xcore.iba) v(fb) v(fba) i(vprobe) v(vref)
 op
 
 * OPERATING-POINT GUARD
@@ -36,14 +36,13 @@ let vo = v(vout)
 let vi = v(vin)
 let pg = v(pg)
 let ib = v(xcore.iba)
-let msd = @m.xcore.xamp.xm4.msky130_fd_pr__pfet_g5v0d10v5[vds]
-let msat = @m.xcore.xamp.xm4.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
-let ok = (vo gt 2.375) and (vo lt 2.625) and (pg gt 0.2) and (pg lt vi - 0.3) and (ib gt 0.4) and (msd gt msat)
+let balance = abs(v(fb) - v(vref))
+let ok = (vo gt 2.375) and (vo lt 2.625) and (pg gt 0.2) and (pg lt vi - 0.3) and (ib gt 0.4) and (balance lt 0.01)
 let headroom = vi - pg
 set guard = "$&ok"
 set vout = "$&vo"
 set headroom = "$&headroom"
-echo "op point: VOUT $&vo V, PG $&pg V, bias node $&ib V, mirror VSD $&msd V, VDSAT $&msat V"
+echo "op point: VOUT $&vo V, PG $&pg V, bias node $&ib V, FB less REF $&balance V"
 
 ac dec 40 1 100meg
 let tv = -v(fb) / v(fba)

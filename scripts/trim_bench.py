@@ -1,9 +1,12 @@
 """Trim bench: the production trim of one die, then VOUT at the row's supply and temperature.
 
-One interactive ngspice run a sample, so the mismatch draw is the same for every step.
+One interactive ngspice run a sample, so the mismatch draw is the same for every step. Nothing is
+read from a device: the trim switches' on-resistance comes from a unit AC current injected across each
+switch's two nets, so the bench runs on a renumbered extracted ar_core as on the schematic.
 """
 
 import os
+import re
 import sys
 
 from ngspice_pipe import Session, SpiceError
@@ -13,7 +16,8 @@ TRIM_TEMP = 27.0
 TRIM_VIN = 3.3
 TARGET = 2.5
 LOAD = 1e-3
-MIRROR = "m.xcore.xamp.xm4.msky130_fd_pr__pfet_g5v0d10v5"
+BALANCE = 0.01
+SEGMENTS = ("seg1", "seg2", "seg4", "seg8", "seg16")  # upper net of the switch of each bit
 
 DECK = """trim bench
 .include {header}
@@ -25,6 +29,9 @@ Ren vin en 1k
 Vref vrefsrc 0 dc 0.8
 Rref vrefsrc vref 10k
 {trim_sources}
+
+* SWITCH INJECTIONS
+{injections}
 
 * MACRO
 xcore vin 0 en vref fb fb pg vout t0 t1 t2 t3 t4 ar_core
@@ -46,9 +53,67 @@ def trim_sources():
     return "\n".join(lines)
 
 
+def read_spice(path, seen=None):
+    """Lines of a netlist with its .include files in place."""
+    seen = set() if seen is None else seen
+    path = os.path.abspath(path)
+    if path in seen:
+        raise TrimError(f"{path} includes itself")
+    seen.add(path)
+    try:
+        with open(path) as handle:
+            text = handle.read().splitlines()
+    except OSError as err:
+        raise TrimError(f"cannot read netlist {path}: {err}") from err
+    lines = []
+    for line in text:
+        fields = line.split()
+        if fields and fields[0].lower() == ".include":
+            name = line.split(None, 1)[1].strip().strip("'\"")
+            lines += read_spice(os.path.join(os.path.dirname(path), name), seen)
+        else:
+            lines.append(line)
+    return lines
+
+
+def switch_nets(lines):
+    """{bit: (upper, lower)} nets of each trim switch, as seen from the top of the trim deck.
+
+    The schematic ar_core holds the divider as instance xdiv, so its nets are xcore.xdiv.NAME. The
+    extracted ar_core is flat and names the same nets xdiv_NAME.
+    """
+    body, inside = [], False
+    for line in lines:
+        fields = line.lower().split()
+        if fields[:2] == [".subckt", "ar_core"]:
+            inside = True
+        elif inside and fields[:1] == [".ends"]:
+            break
+        elif inside and fields and not fields[0].startswith("*"):
+            body.append(fields)
+    if not body:
+        raise TrimError("the netlist holds no ar_core")
+    if any(fields[0] == "xdiv" and "ar_divider" in fields for fields in body):
+        prefix = "xcore.xdiv."
+    elif any(re.fullmatch(r"xdiv_seg(1|2|4|8|16)", token) for fields in body for token in fields[1:]):
+        prefix = "xcore.xdiv_"
+    else:
+        raise TrimError("ar_core holds neither the divider instance xdiv nor its nets xdiv_seg*")
+    nets = {}
+    for bit, segment in enumerate(SEGMENTS):
+        lower = prefix + SEGMENTS[bit - 1] if bit else "0"
+        nets[bit] = (prefix + segment, lower)
+    return nets
+
+
+def injections(nets):
+    return "\n".join(f"Isw{bit} {upper} {lower} dc 0 ac 0" for bit, (upper, lower) in sorted(nets.items()))
+
+
 class Die:
-    def __init__(self, session):
+    def __init__(self, session, nets):
         self.spice = session
+        self.nets = nets
         self.vin = TRIM_VIN
 
     def set_supply(self, vin, temp):
@@ -56,28 +121,49 @@ class Die:
         self.spice.command(f"alter vin dc={vin}")
         self.spice.command(f"option temp={temp}")
 
-    def measure(self, code):
+    def apply(self, code):
         for bit in range(5):
             level = self.vin if (code >> bit) & 1 else 0.0
             self.spice.command(f"alter vt{bit} dc={level}")
+
+    def measure(self, code):
+        self.apply(code)
         self.spice.command("op")
         return {
             "vout": self.spice.value("v(vout)"),
             "pg": self.spice.value("v(pg)"),
             "iba": self.spice.value("v(xcore.iba)"),
-            "mirror_vsd": self.spice.value(f"@{MIRROR}[vds]"),
-            "mirror_vdsat": self.spice.value(f"@{MIRROR}[vdsat]"),
+            "balance": abs(self.spice.value("v(fb) - v(vref)")),
         }
 
+    def local_impedance(self, bit):
+        """Real part of the voltage across switch bit's nets per unit current injected, at 10 Hz."""
+        upper, lower = self.nets[bit]
+        across = f"v({lower}) - v({upper})" if lower != "0" else f"-v({upper})"
+        self.spice.command(f"alter isw{bit} acmag=1")
+        self.spice.command("ac lin 1 10 10")
+        ohms = self.spice.value(f"real({across})")
+        self.spice.command(f"alter isw{bit} acmag=0")
+        return ohms
+
     def switch_resistance(self, code):
-        """On-resistance of each trim switch that the code turns on, at the present point."""
+        """On-resistance of each trim switch that the code turns on, at the present supply and temperature.
+
+        The injection sees the switch in parallel with its segment and the rest of the circuit, so
+        the same injection with only that switch off is taken away as a conductance.
+        """
         ohms = {}
         for bit in range(5):
-            if (code >> bit) & 1:
-                gds = self.spice.value(f"@m.xcore.xdiv.xs{bit}.msky130_fd_pr__nfet_g5v0d10v5[gds]")
-                if not gds > 0.0:
-                    raise TrimError(f"switch {bit} has no conductance: {gds}")
-                ohms[bit] = 1.0 / gds
+            if not (code >> bit) & 1:
+                continue
+            self.apply(code)
+            closed = self.local_impedance(bit)
+            self.apply(code & ~(1 << bit))
+            opened = self.local_impedance(bit)
+            if not 0.0 < closed < opened:
+                raise TrimError(f"switch {bit}: {closed:.4g} ohm closed against {opened:.4g} ohm open")
+            ohms[bit] = 1.0 / (1.0 / closed - 1.0 / opened)
+        self.apply(code)
         return ohms
 
     def guard(self, point, where):
@@ -88,23 +174,23 @@ class Die:
             problems.append(f"PG {point['pg']:.3f} V at VIN {self.vin} V")
         if point["iba"] < 0.4:
             problems.append(f"bias node {point['iba']:.3f} V: bias not running")
-        if point["mirror_vsd"] <= point["mirror_vdsat"]:
-            problems.append(f"amplifier mirror in triode (VSD {point['mirror_vsd']:.3f} V, "
-                            f"VDSAT {point['mirror_vdsat']:.3f} V)")
+        if not point["balance"] < BALANCE:
+            problems.append(f"amplifier out of balance (FB less REF {point['balance'] * 1e3:.2f} mV)")
         if problems:
             raise TrimError(f"operating point out of range {where}: " + ", ".join(problems))
 
 
 def run(folder, header, netlist, row_vin, row_temp):
+    nets = switch_nets(read_spice(netlist))
     deck = os.path.join(folder, "trim.sp")
     with open(deck, "w") as handle:
         handle.write(DECK.format(header=header, netlist=netlist, trim_vin=TRIM_VIN,
-                                 trim_sources=trim_sources(), load=LOAD))
+                                 trim_sources=trim_sources(), injections=injections(nets), load=LOAD))
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
         handle.write("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
     session = Session(deck, folder)
     try:
-        die = Die(session)
+        die = Die(session, nets)
         die.set_supply(TRIM_VIN, TRIM_TEMP)
         points = {}
         for code in (MID, LOW, HIGH):

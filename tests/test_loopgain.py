@@ -78,7 +78,7 @@ def test_tian_formula_reduces_to_voltage_gain_for_ideal_input():
 
 
 def test_tian_probe_in_ngspice(spice):
-    folder, _ = spice("tian_two_pole.sp")
+    folder, _ = spice("tian_two_pole")
     freq, gain = read_probe(folder / "loop.dat")
     pm, ugf, _ = margins(freq, gain)
     ugf_exact, pm_exact = exact_crossing(1000 * 10 / 11, 1e3, 1e6)

@@ -1,0 +1,29 @@
+Divider with a fully-on trim switch, named as an extraction names it
+* The switch is split into two fingers, as an extraction can give it.
+.subckt tap top fb g
+X0 top fb 0 sky130_fd_pr__res_high_po w=1.41 l=50
+X2 xdiv_sw g 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=5 as=5 pd=21 ps=21
+X1 fb xdiv_sw 0 sky130_fd_pr__res_high_po w=1.41 l=20
+X3 0 g xdiv_sw 0 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=5 as=5 pd=21 ps=21
+.ends
+V1 top 0 dc 2.5 ac 0
+Vg g 0 3.3
+X1 top fb g tap
+Iinj 0 x1.xdiv_sw dc 0 ac 0
+
+.control
+set num_threads=1
+set filetype=ascii
+op
+listing expand
+noise v(fb) v1 dec 20 10 100k 1
+setplot noise1
+write noise.raw
+alter iinj acmag=1
+ac dec 20 10 100k
+let transfer = v(fb)
+let local = v(x1.xdiv_sw)
+wrdata inject_sw.dat transfer local
+echo "noise_candidate iinj inject_sw.dat"
+.endc
+.end
