@@ -117,3 +117,49 @@ Second review
        ff, 125 C, 3.3 V, and with L = 1 um alone still 2.551 V at 3.6 V, the mirror's VSD 20 mV
        under its VDSAT.
      - own row light_load_vout; every guard.
+
+Review of the first transistor cut
+----------------------------------
+
+The landed first cut was read again with short schematic runs outside CI (EN steps with VIN present,
+VIN ramps, line, load and code steps, loop gain over corners, loads and ESR). These are its findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - L1
+     - A native device at zero VGS in ar_bias existed only so that the planted start-up fault failed;
+       the slow VIN ramp starts the core without the start-up branch. The mode that needs the branch,
+       EN rising with VIN present, had no bench, and with the kick cut the macro stays dead there.
+     - the start-up row and its fault showed nothing
+     - The device is removed. benches/enable_start.sp holds VIN at the corner's supply and raises EN
+       with a 1 us edge; its guard refuses a dead macro, whose 1 mA load would drag VOUT far negative.
+     - own row enable_start at every corner, -40 and 125 C; planted fault startup_open aimed at it;
+       startup still met on bias_start.
+   * - L2
+     - With EN high and no load the divider's 10 uA is less than the pass carries at the highest PG
+       the follower reaches, so VOUT rose to 2.604 V at fast, 125 C.
+     - no locked row, but a named state
+     - A bleeder of eight units off the buffer's sink diode draws 40 uA from VOUT while EN is high
+       at typical, scaling with the bias current. It counts in iq.
+     - own row no_load_vout on the iq bench at every corner, -40 and 125 C; iq at tt.
+   * - L3
+     - EN rising with VIN present charges 1 uF through a fully-on pass, 0.28 to 0.83 A for a few
+       microseconds.
+     - no row
+     - No soft start yet; the figure is printed and stated in the README.
+     - enable_start prints inrush_a.
+   * - L4
+     - Block benches ran outside sign-off through a script with its own corners and list of the kit's
+       model files.
+     - a second simulation path
+     - The block benches are [[bench]] entries of signoff/armor_rail.toml run with
+       ``signoff sim signoff/armor_rail.toml amp_ac --corner slow``; the script is gone. The
+       dead-macro test became planted faults.
+     - planted faults dead_macro_iq and dead_macro_noise, caught because the guard prints no figure.
