@@ -1,5 +1,6 @@
 ARMOR-RAIL start-up on EN rising with VIN present, code 16, 1 mA
-.include ip/armor_rail.spice
+.include ip/ar_core.spice
+.include ip/ar_pass.spice
 .param esr=10m
 
 * SUPPLY AND PINS
@@ -17,7 +18,10 @@ Rt3 t3 0 1k
 Rt4 vin t4 1k
 
 * MACRO AND LOAD
-x1 vin vout 0 vref en t0 t1 t2 t3 t4 armor_rail
+* ar_core and ar_pass are wired as in armor_rail, so that the inner nets of the drawn core are one
+* level down and keep their names on its extracted netlist.
+xcore vin 0 en vref fb fb pg vout t0 t1 t2 t3 t4 ar_core
+xpass vin pg vout ar_pass
 Cout vout vesr 1u
 Resr vesr 0 {esr}
 Iload vout 0 dc 1m
@@ -25,12 +29,12 @@ Iload vout 0 dc 1m
 * BIAS CURRENT REPLICA
 * A copy of the beta multiplier's resistor with the same voltage across it carries the same current,
 * which reads the bias without a device probe.
-Brep rtop 0 v = v(x1.xcore.xbias.degen)
+Brep rtop 0 v = v(xcore.xbias.degen)
 XRREP rtop 0 0 sky130_fd_pr__res_high_po w=1.41 l=59
 
 .control
 set num_threads=1
-save v(vout) v(vin) v(x1.pg) v(x1.xcore.iba) v(x1.fb) v(vref) i(vin) i(brep)
+save v(vout) v(vin) v(pg) v(xcore.iba) v(fb) v(vref) i(vin) i(brep)
 tran 0.1u 400u
 meas tran ibias avg i(brep) from=380u to=400u
 meas tran isupply_min min i(vin) from=20u to=400u
@@ -38,9 +42,9 @@ meas tran isupply_min min i(vin) from=20u to=400u
 * OPERATING-POINT GUARD
 meas tran vo avg v(vout) from=380u to=400u
 meas tran vi avg v(vin) from=380u to=400u
-meas tran pg avg v(x1.pg) from=380u to=400u
-meas tran ib avg v(x1.xcore.iba) from=380u to=400u
-meas tran fb avg v(x1.fb) from=380u to=400u
+meas tran pg avg v(pg) from=380u to=400u
+meas tran ib avg v(xcore.iba) from=380u to=400u
+meas tran fb avg v(fb) from=380u to=400u
 meas tran vr avg v(vref) from=380u to=400u
 let balance = abs(fb - vr)
 let ok = (vo gt 2.375) and (vo lt 2.625) and (pg gt 0.2) and (pg lt vi - 0.3) and (ib gt 0.4) and (balance lt 0.01)

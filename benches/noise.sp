@@ -1,5 +1,6 @@
 ARMOR-RAIL output noise, 10 Hz to 100 kHz, code 16, 10 mA
-.include ip/armor_rail.spice
+.include ip/ar_core.spice
+.include ip/ar_pass.spice
 .param iload=10m esr=10m
 
 * SUPPLY AND PINS
@@ -14,7 +15,10 @@ Rt3 t3 0 1k
 Rt4 vin t4 1k
 
 * MACRO AND LOAD
-x1 vin vout 0 vref en t0 t1 t2 t3 t4 armor_rail
+* ar_core and ar_pass are wired as in armor_rail, so that the inner nets of the drawn core are one
+* level down and keep their names on its extracted netlist.
+xcore vin 0 en vref fb fb pg vout t0 t1 t2 t3 t4 ar_core
+xpass vin pg vout ar_pass
 Cout vout vesr 1u
 Resr vesr 0 {esr}
 Iload vout 0 dc {iload}
@@ -23,12 +27,12 @@ Iload vout 0 dc {iload}
 * A fully-on nfet_g5v0d10v5 (trim and EN switches) has no usable channel noise in the kit. Each such
 * switch gets a unit current across its two nets, and the post script takes its conductance and its
 * transfer to VOUT from the response.
-Iseg16 x1.xcore.xdiv.seg16 x1.xcore.xdiv.seg8 dc 0 ac 0
-Iseg8 x1.xcore.xdiv.seg8 x1.xcore.xdiv.seg4 dc 0 ac 0
-Iseg4 x1.xcore.xdiv.seg4 x1.xcore.xdiv.seg2 dc 0 ac 0
-Iseg2 x1.xcore.xdiv.seg2 x1.xcore.xdiv.seg1 dc 0 ac 0
-Iseg1 x1.xcore.xdiv.seg1 0 dc 0 ac 0
-Ikick x1.xcore.xbias.kick 0 dc 0 ac 0
+Iseg16 xcore.xdiv.seg16 xcore.xdiv.seg8 dc 0 ac 0
+Iseg8 xcore.xdiv.seg8 xcore.xdiv.seg4 dc 0 ac 0
+Iseg4 xcore.xdiv.seg4 xcore.xdiv.seg2 dc 0 ac 0
+Iseg2 xcore.xdiv.seg2 xcore.xdiv.seg1 dc 0 ac 0
+Iseg1 xcore.xdiv.seg1 0 dc 0 ac 0
+Ikick xcore.xbias.kick 0 dc 0 ac 0
 
 .control
 set num_threads=1
@@ -38,9 +42,9 @@ op
 * OPERATING-POINT GUARD
 let vo = v(vout)
 let vi = v(vin)
-let pg = v(x1.pg)
-let ib = v(x1.xcore.iba)
-let balance = abs(v(x1.fb) - v(vref))
+let pg = v(pg)
+let ib = v(xcore.iba)
+let balance = abs(v(fb) - v(vref))
 let ok = (vo gt 2.375) and (vo lt 2.625) and (pg gt 0.2) and (pg lt vi - 0.3) and (ib gt 0.4) and (balance lt 0.01)
 set guard = "$&ok"
 echo "op point: VOUT $&vo V, PG $&pg V, bias node $&ib V, FB less REF $&balance V"
@@ -55,42 +59,42 @@ if $guard > 0
   alter iseg16 acmag=1
   ac dec 20 10 100k
   let transfer = v(vout)
-  let local = v(x1.xcore.xdiv.seg8) - v(x1.xcore.xdiv.seg16)
+  let local = v(xcore.xdiv.seg8) - v(xcore.xdiv.seg16)
   wrdata inject_seg16.dat transfer local
   echo "noise_candidate iseg16 inject_seg16.dat"
   alter iseg16 acmag=0
   alter iseg8 acmag=1
   ac dec 20 10 100k
   let transfer = v(vout)
-  let local = v(x1.xcore.xdiv.seg4) - v(x1.xcore.xdiv.seg8)
+  let local = v(xcore.xdiv.seg4) - v(xcore.xdiv.seg8)
   wrdata inject_seg8.dat transfer local
   echo "noise_candidate iseg8 inject_seg8.dat"
   alter iseg8 acmag=0
   alter iseg4 acmag=1
   ac dec 20 10 100k
   let transfer = v(vout)
-  let local = v(x1.xcore.xdiv.seg2) - v(x1.xcore.xdiv.seg4)
+  let local = v(xcore.xdiv.seg2) - v(xcore.xdiv.seg4)
   wrdata inject_seg4.dat transfer local
   echo "noise_candidate iseg4 inject_seg4.dat"
   alter iseg4 acmag=0
   alter iseg2 acmag=1
   ac dec 20 10 100k
   let transfer = v(vout)
-  let local = v(x1.xcore.xdiv.seg1) - v(x1.xcore.xdiv.seg2)
+  let local = v(xcore.xdiv.seg1) - v(xcore.xdiv.seg2)
   wrdata inject_seg2.dat transfer local
   echo "noise_candidate iseg2 inject_seg2.dat"
   alter iseg2 acmag=0
   alter iseg1 acmag=1
   ac dec 20 10 100k
   let transfer = v(vout)
-  let local = -v(x1.xcore.xdiv.seg1)
+  let local = -v(xcore.xdiv.seg1)
   wrdata inject_seg1.dat transfer local
   echo "noise_candidate iseg1 inject_seg1.dat"
   alter iseg1 acmag=0
   alter ikick acmag=1
   ac dec 20 10 100k
   let transfer = v(vout)
-  let local = -v(x1.xcore.xbias.kick)
+  let local = -v(xcore.xbias.kick)
   wrdata inject_kick.dat transfer local
   echo "noise_candidate ikick inject_kick.dat"
   alter ikick acmag=0
