@@ -1,9 +1,10 @@
 Design notes
 ============
 
-Each design failure met while building the first transistor-level cut, with its cause and fix. Every
-figure here is from the schematic netlists, either from a `signoff sim` run of the named sign-off bench
-or from a block bench in benches/block run with scripts/run_deck.py. None is from a layout or the model.
+Each design failure met while building the macro, with its cause and fix. Each figure names the run
+that made it: a `signoff sim` or `signoff run` of a bench in signoff/armor_rail.toml, either on the
+schematic netlists or with the drawn ar_core extracted (the pass array is always schematic). None is from
+the model.
 
 Amplifier gain too low for the static rows
 ------------------------------------------
@@ -35,20 +36,50 @@ highest EAO went from 0.512 to 0.444 V). The replica in ar_amp follows at five f
 Beta multiplier starts on its own leakage
 -----------------------------------------
 
-With K = 4 the subthreshold loop gain of the core is about 4, so the core left its zero state on
-leakage during a slow ramp even with the start-up branch cut. A planted start-up fault would then have
-passed. A native device at zero VGS on the NMOS gate line sinks 50 to 130 nA at 125 C, about 20 times the
-leakage that walks the core out, and about 1 nA at 27 C. With the start-up cut, bias_start now reads
-under 0.001 uA at every corner.
+With K = 4 the subthreshold loop gain of the core is about 4, so the core leaves its zero state on
+leakage during a slow VIN ramp even with the start-up branch cut. The first cut added a native device
+at zero VGS on the NMOS gate line, which sank 50 to 130 nA at 125 C, only so that a cut start-up branch
+failed the startup row. That device weakened the bias to catch a fault, and the mode that really needs
+the start-up branch had no bench.
+
+The device is gone. The start-up branch matters when EN rises with VIN already present, so
+benches/enable_start.sp holds VIN at the corner's supply and raises EN with a 1 us edge, with a 1 mA
+load. It reads 3.19 to 7.98 uA at every corner at -40 and 125 C (own row enable_start), and the
+planted fault startup_open, which cuts the kick in the schematic and in the layout, leaves the macro
+dead there. Without the kick, the 1 mA current-source load drags a dead macro's VOUT far below ground,
+so the guard refuses the run and no figure is printed. bias_start, on the slow ramp, still reads 3.19
+to 7.98 uA.
 
 An earlier start-up kick into the NMOS gate line stalled the core near 0.66 uA, because body effect
 starved it. The kick now pulls the PMOS gate line to ground through the EN switch.
+
+VOUT high with no load
+----------------------
+
+With EN high and nothing on the pin, the pass must carry no more than the divider's 10 uA. At fast and
+125 C it carries more than that at the highest PG that keeps the amplifier's mirror saturated, so the
+mirror went into triode and VOUT rose (iq bench: 2.537 V with the guard refusing, 2.604 V in an earlier
+review run). A bleeder of eight units off the buffer's sink diode (XMBL in ar_core, 40 uA at typical,
+scaling with the bias) fixes it. With four units VOUT was still 2.526 V at fast, 125 C, with the mirror
+1 mV from triode. With eight it is 2.520 V on the extracted core (own row no_load_vout). The quiescent
+current at tt went from 129.8 to 170.5 uA (limit 340 uA).
 
 Mirror flicker at the pass's channel length
 -------------------------------------------
 
 A mirror at L = 0.5 um and the pass's current density gave 48 nV/rtHz at 10 kHz. At L = 1 um, with W
 refitted so its VSG still matches the pass at 10 mA, the amplifier gives 21 nV/rtHz at tt.
+
+Margin lost to the drawn core
+-----------------------------
+
+The first `signoff run` with the extracted ar_core met every row, but the 50 mA, 10 mohm phase margin
+fell by 3.4 to 4.7 degrees: 76.7 to 72.0 at tt, 80.1 to 76.7 at slow and 79.3 to 75.7 at fast. The
+extraction adds 2.4 pF of wiring capacitance in all (signoff's ar_core.wiring_fF), which we have not
+split by net. Our reading is that the part on EAO and PG lowers the amplifier and gate poles that set
+the margin at 50 mA. Noise (28.0
+against 28.1 uV at fast) and PSRR (57.7 dB at slow on both) did not move. Nothing was changed; the
+margin stands 27 degrees above the limit.
 
 Simulator traps
 ---------------
@@ -66,6 +97,21 @@ Simulator traps
   channel term with 4kT gds through the transfer impedance that the bench measures, and names it.
 - `.subckt` instance parameters break the native device's model ("undefined parameter swx_nrds"), so
   sizes are literal numbers.
+- signoff renames the drawn core's inner nets (xcore.xdiv.seg16 becomes xcore.xdiv_seg16) only when the
+  deck instantiates ar_core itself. Reached through armor_rail (x1.xcore.xdiv.seg16) a name in v()
+  voids the run, and a name on an element's node silently makes a new floating node. The benches that
+  touch inner nets (noise, bias_start, enable_start) therefore instantiate ar_core and ar_pass as
+  armor_rail wires them, and the noise post script fails when an injection lands on a net that no
+  device uses.
+- The extracted devices are renumbered, so the guards no longer read the mirror's VDS and VDSAT. A
+  railed amplifier leaves its input out of balance, so the guard checks that FB is within 10 mV of
+  VREF. The largest imbalance in regulation is 6.8 mV (dropout at fast, 125 C). The trim bench and the
+  noise bench take the switches' conductance from the local impedance of a unit AC current across
+  each switch, which includes its diffusion resistance (about 6 % above the old gds reading).
+- Magic counts the met4 over met3 overlap of a MIM as a second capacitor between its plates. The
+  top plates go up through met4 strips, which leaves 0.42 pF on the 47 pF Cff and 0.09 pF on the lag.
+- Every res_high_po piece has its own heads, so the gain resistor is drawn as one straight 175 um
+  piece. Five 35 um pieces match in lvs but simulate 2.2 % high.
 
 Budgets not met in the first cut
 --------------------------------
@@ -74,7 +120,8 @@ These are budgets of the plan, not rows of the specification; every row above is
 
 - Amplifier tail: nine 5 uA units, 45 uA at typical, against 20 to 40 uA. With the bias spread it runs
   29 to 71 uA.
-- Bias core and start-up: 16.0 uA at ff, 3.6 V, 125 C against 12 uA (10.0 uA at typical).
+- Bias core and start-up: 16.4 uA at ff, 3.6 V, 125 C against 12 uA (bias_en block bench: two
+  branches of 8.1 uA and 0.23 uA in the start-up branch).
 - Buffer sink: cut to 50 uA at typical (32 to 80 uA with the spread) against 100 to 150 uA, to reach the
   light-load PG. The gate pole is still 12 to 20 MHz (amp_ac block bench), above its 8 MHz budget.
 - Pass gate capacitance: about 17 pF saturated and 22 pF in triode against about 10 pF, from the longer

@@ -64,14 +64,14 @@ First review
        crossover at slow, -40 C.
      - fails phase_margin at slow
      - The gain resistor fixes the amplifier's output resistance, so its pole holds as the bias falls.
-     - stability at slow, 50 mA, 10 mohm (80 deg).
+     - stability at slow, 50 mA, 10 mohm (76.7 deg on the extracted core).
    * - R8
      - A dead macro is a valid DC solution and looks quiet and frugal.
      - rows pass that should fail
-     - Every regulating bench checks VOUT, PG, the bias node and the mirror's saturation before it
-       prints; idle current comes from a transient from VIN = 0.
-     - planted fault startup_open fails the startup row; tests/test_guard.py runs iq, noise,
-       stability and power_up with EN held low and finds no figure.
+     - Every regulating bench checks VOUT, PG, the bias node and the amplifier's balance (FB within
+       10 mV of VREF) before it prints; idle current comes from a transient from VIN = 0.
+     - planted fault startup_open fails enable_start; planted faults dead_macro_iq and
+       dead_macro_noise (the pass gate ladder fed from VIN) are caught because no figure is printed.
    * - R9
      - The follower's body effect limits PSRR near 37 dB.
      - stretch row at risk
@@ -99,9 +99,10 @@ Second review
      - The specification binds phase margin, noise and PSRR on the extracted core, but no row held
        them there; 0.2 pF of layout at EAO could take 55 degrees to about 40.
      - ships below 45 degrees
-     - The drawn core's configuration must rerun stability, noise and psrr with the extracted ar_core
-       and the schematic ar_pass, at every corner, load and ESR of the locked rows.
-     - open item ar_core in signoff/pending until the core is drawn.
+     - The core is drawn (layout/ar_core.py) and signoff/armor_rail.toml simulates its extraction,
+       with the schematic ar_pass, in every row at every corner, load and ESR of the locked rows.
+     - stability, noise and psrr in signoff/armor_rail.toml; drc, lvs and pex in
+       signoff/ar_core.toml. The layout took the 50 mA margin at tt from 76.7 to 72.0 degrees.
    * - S2
      - At 30 to 35 dB the load and temperature errors break dropout and trim.
      - fails dropout and vout_trimmed

@@ -24,7 +24,7 @@ pulls the noise gain towards unity above about 20 kHz and adds phase lead near c
                                      │ R2 = fixed + 16/8/4/2/1 segments │◄── TRIM[4:0]
                                      └────────────────┬─────────────────┘
                                                      GND
-   ar_core = ar_bias + ar_amp + ar_buffer + ar_divider (to be drawn)
+   ar_core = ar_bias + ar_amp + ar_buffer + ar_divider + 40 uA bleeder (drawn, layout/ar_core.py)
    armor_rail = ar_core + ar_pass, FB tied to FBA and VOUTS to VOUT at the pin
 ```
 
@@ -46,57 +46,97 @@ mirror drains sets the gain near 30 dB above about 100 kHz and leaves the device
 
 ## Results
 
-Every figure below was printed by `signoff run signoff/armor_rail.toml` on this revision. All come from
-the schematic netlists with their estimated wire loads; none comes yet from an extracted layout or from
-the model. Each value is the worst over the row's corners (tt 3.3 V 27 C, slow ss 2.75 V, fast ff 3.6 V,
-with the temperatures, loads and ESR that the row names).
+Every figure below was printed by the sign-off runs of this revision, `signoff run signoff/armor_rail.toml`
+and `signoff run signoff/ar_core.toml` (both in `make check`). The transistor rows simulate the drawn
+ar_core as Magic extracts it (devices and wiring capacitance) together with the schematic ar_pass and its
+estimated gate and drain wiring. signoff's table labels these rows "on the schematic" because ar_pass is
+still a schematic; the run notes that only ar_pass was simulated from its SPICE netlist. Nothing here
+comes from the model. Each value is the worst over the row's corners (tt 3.3 V 27 C, slow ss 2.75 V,
+fast ff 3.6 V, with the temperatures, loads and ESR that the row names).
 
 | figure | limit | worst value | where | netlist | run |
 |---|---|---|---|---|---|
-| VOUT after power-up, code 16, 10 mA, untrimmed | 2.45 to 2.55 V | 2.4954 V | fast | schematic | power_up |
-| bias current after a 10 ms VIN ramp | at least 0.5 uA | 3.20 uA | slow, -40 C | schematic | bias_start |
-| VOUT at 1 mA after trim at 27 C, 10 mismatch samples | 2.485 to 2.515 V | 2.5082 V | fast, 125 C | schematic | trim |
-| VOUT error at code 16 before trim (reported) | none | -8.5 to +8.4 mV | all | schematic | trim |
-| VOUT at VIN = 2.75 V, 50 mA | at least 2.45 V | 2.4774 V | fast, 125 C | schematic | dropout |
-| phase margin at 0.1 and 50 mA, both ESR ends | at least 45 deg | 76.6 deg | slow, 0.1 mA, 10 mohm | schematic | stability |
-| phase margin at 1 and 10 mA, both ESR ends (own row) | at least 45 deg | 75.4 deg | slow, 1 mA, 10 mohm | schematic | stability |
-| output noise, 10 Hz to 100 kHz, 10 mA | at most 150 uV (stretch 60) | 28.1 uV | fast | schematic | noise |
-| PSRR at 1 kHz, 10 mA | at least 30 dB (stretch 40) | 57.2 dB | slow | schematic | psrr |
-| undershoot, 1 to 50 mA in 1 us | at most 100 mV | 20.7 mV | fast, 10 mohm | schematic | load_step |
-| quiescent current, EN high, no load | at most 340 uA | 129.8 uA | tt | schematic | iq |
-| pass leakage, EN low, 3.6 V, 125 C | at most 1 uA | 0.0022 uA | fast | schematic | shutdown |
-| VOUT at 0.1 mA, code 16 (own row) | 2.45 to 2.55 V | 2.5159 V | fast | schematic | load_reg |
-| VOUT at 0.1 mA less VOUT at 50 mA (own row) | at most 45 mV | 31.2 mV | fast | schematic | load_reg |
+| VOUT after power-up, code 16, 10 mA, untrimmed | 2.45 to 2.55 V | 2.4957 V | fast | extracted core | power_up |
+| bias current after a 10 ms VIN ramp | at least 0.5 uA | 3.19 uA | slow, -40 C | extracted core | bias_start |
+| bias current after EN rises with VIN present (own row) | at least 0.5 uA | 3.19 uA | slow, -40 C | extracted core | enable_start |
+| VOUT at 1 mA after trim at 27 C, 10 mismatch samples | 2.485 to 2.515 V | 2.5096 V | fast, 125 C | extracted core | trim |
+| VOUT error at code 16 before trim (reported) | none | -3.0 to +11.6 mV | all | extracted core | trim |
+| VOUT at VIN = 2.75 V, 50 mA | at least 2.45 V | 2.4777 V | fast, 125 C | extracted core | dropout |
+| phase margin at 0.1 and 50 mA, both ESR ends | at least 45 deg | 72.0 deg | tt, 50 mA, 10 mohm | extracted core | stability |
+| phase margin at 1 and 10 mA, both ESR ends (own row) | at least 45 deg | 74.6 deg | slow, 1 mA, 10 mohm | extracted core | stability |
+| output noise, 10 Hz to 100 kHz, 10 mA | at most 150 uV (stretch 60) | 28.0 uV | fast | extracted core | noise |
+| PSRR at 1 kHz, 10 mA | at least 30 dB (stretch 40) | 57.7 dB | slow | extracted core | psrr |
+| undershoot, 1 to 50 mA in 1 us | at most 100 mV | 20.5 mV | fast, 10 mohm | extracted core | load_step |
+| quiescent current, EN high, no load | at most 340 uA | 170.5 uA | tt | extracted core | iq |
+| VOUT with EN high and no load (own row) | 2.45 to 2.55 V | 2.5201 V | fast, 125 C | extracted core | iq |
+| pass leakage, EN low, 3.6 V, 125 C | at most 1 uA | 0.0022 uA | fast | extracted core | shutdown |
+| VOUT at 0.1 mA, code 16 (own row) | 2.45 to 2.55 V | 2.5134 V | fast | extracted core | load_reg |
+| VOUT at 0.1 mA less VOUT at 50 mA (own row) | at most 45 mV | 28.5 mV | fast | extracted core | load_reg |
+| enable inrush, peak VIN current into 1 uF | no row | 0.28 to 0.83 A | fast, -40 C worst | extracted core | enable_start |
+| VOUT set by the drawn divider at code 16, ar_core alone | 2.45 to 2.55 V | 2.4983 V | slow | extracted core | core_ratio (ar_core.toml) |
+| drawn area of ar_core | none | 98,035 um2 | | layout | ar_core.area_um2 (ar_core.toml) |
 | real-number model against the transistors | at most 3 mV | not built yet | | | model |
 | trim solver bench, reset test and flow | 0 failures, 0 unknowns, no negative slack | not built yet | | | trim_logic, trim_reset, trim_flow |
 
-Phase margin, noise and PSRR are bound by the specification on the extracted core. The core is not drawn
-yet, so these rows stand on the schematic and the open item `ar_core` in signoff/pending says so.
+The drawn core passes signoff's drc (KLayout and Magic), lvs and pex. Its layout costs some phase margin
+at 50 mA and little else. The rows that the specification binds on the extracted core, at their worst
+corner, on both netlists (schematic figures from `signoff sim signoff/armor_rail.toml BENCH --schematic`):
+
+| figure | schematic | extracted core |
+|---|---|---|
+| phase margin, tt, 50 mA, 10 mohm | 76.7 deg | 72.0 deg |
+| phase margin, worst over every corner, load and ESR | 75.6 deg (slow, 0.1 mA) | 72.0 deg (tt, 50 mA) |
+| output noise, fast | 28.1 uV | 28.0 uV |
+| PSRR at 1 kHz, slow | 57.7 dB | 57.7 dB |
+
+EN rising with VIN present charges the output capacitor through a fully-on pass. The macro has no soft
+start yet, so the supply must take up to 0.83 A for a few microseconds at each enable.
+
+![drawn ar_core](doc/ar_core_layout.png)
 
 ## Running it
+
+The tests (the project's own measurement code, then the layout and every sign-off configuration, which
+end by printing the open items):
+
+    make check
+
+The drawn core alone, and its picture:
+
+    make layout
+    make layout-png
 
 The typical-corner characterisation, one bench after another, with each figure printed:
 
     make characterise
 
-The tests (the project's own measurement code, then the whole sign-off run, which ends by printing the
-open items):
+One bench at one corner, block benches included (they instantiate ar_amp, ar_buffer, ar_bias, ar_divider
+or ar_pass from ip/ and stay on the schematic):
 
-    make check
+    signoff sim signoff/armor_rail.toml amp_ac --corner slow
+
+The crossings of the ranges (slow and cold at 3.6 V, fast and hot at 2.75 V, transistors against
+passives), run outside CI and recorded in doc/design_notes.rst:
+
+    make crossings
 
 ## Tools
 
 The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice,
-the SKY130 kit under PDK_ROOT, Python 3 and GNU make; `make check` installs pytest from PyPI into
-build/venv. `signoff run` ends with one verdict line, and only SIGNOFF PASS is signed off. This revision
-ends SIGNOFF OPEN: everything that fails is on the pending list, signoff/pending, which CI prints.
+the SKY130 kit under PDK_ROOT, Magic and Netgen (which signoff calls for lvs and extraction), KLayout's
+Python module in the interpreter that PYTHON_EXE names (it draws the core), Python 3 and GNU make;
+`make check` installs pytest from PyPI into build/venv. `signoff run` ends with one verdict line, and only
+SIGNOFF PASS is signed off. signoff/ar_core.toml ends SIGNOFF PASS. signoff/armor_rail.toml ends SIGNOFF
+OPEN: everything that fails is on the pending list, signoff/pending, which CI prints.
 
 | folder | contents |
 |---|---|
 | ip/ | one SPICE subcircuit a block |
+| layout/ | the script that draws ar_core, and the one that renders its picture |
 | benches/ | the sign-off benches, plain ngspice decks |
-| benches/block/ | block benches, run with `python3 scripts/run_deck.py DECK CORNER [TEMP]` |
-| scripts/ | the trim bench, the loop-gain and noise measurements, the block-bench runner |
-| signoff/ | the configuration, the locked limits and the pending list |
-| tests/ | tests of the measurement code; tests/cases holds their decks |
-| doc/ | design review and design notes |
+| benches/block/ | block benches, [[bench]] entries that no row reads yet |
+| scripts/ | the trim bench, the loop-gain and noise measurements |
+| signoff/ | the configurations, the locked limits and the pending list |
+| characterisation/ | the configuration of the crossings |
+| tests/ | tests of the measurement code; tests/cases holds their decks, tests/faults the planted faults |
+| doc/ | design review, design notes and the layout picture |
