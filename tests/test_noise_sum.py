@@ -216,19 +216,16 @@ def test_truncated_raw_fails(tmp_path):
 
 # GUARD
 
-def test_guard_withholds_the_figure(tmp_path, monkeypatch, capsys):
+@pytest.mark.parametrize("log, code", [
+    ("op point: VOUT 0.0012 V\nguard: operating point out of range, no figure\n", 0),
+    ("op point: VOUT 2.5 V\n", 1),
+])
+def test_no_figure_without_raw(tmp_path, monkeypatch, capsys, log, code):
+    """A guard's refusal withholds the figure quietly; a missing raw file without one fails."""
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_TEMP", "27")
-    (tmp_path / "run.log").write_text("op point: VOUT 0.0012 V\nguard: operating point out of range, no figure\n")
-    assert main(["noise_sum.py"]) == 0
-    assert "vout_uvrms" not in capsys.readouterr().out
-
-
-def test_missing_raw_without_guard_fails(tmp_path, monkeypatch, capsys):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_TEMP", "27")
-    (tmp_path / "run.log").write_text("op point: VOUT 2.5 V\n")
-    assert main(["noise_sum.py"]) == 1
+    (tmp_path / "run.log").write_text(log)
+    assert main(["noise_sum.py"]) == code
     assert "vout_uvrms" not in capsys.readouterr().out
 
 
