@@ -110,6 +110,12 @@ Simulator traps
   each switch, which includes its diffusion resistance (about 6 % above the old gds reading).
 - Magic counts the met4 over met3 overlap of a MIM as a second capacitor between its plates. The
   top plates go up through met4 strips, which leaves 0.42 pF on the 47 pF Cff and 0.09 pF on the lag.
+- A post script that exits non-zero is a crash to signoff, and a planted fault that crashes is not
+  caught. The noise script therefore exits 0 with no figure when the deck's guard has refused the
+  run, and fails on a missing raw file otherwise.
+- pytest.approx with only rel given still allows an absolute error of 1e-12, which is larger than
+  any noise figure in volts, so the first noise known-answer tests passed whatever the value. They
+  now give abs=0, and each was checked by planting a factor of 2 in the script.
 - Every res_high_po piece has its own heads, so the gain resistor is drawn as one straight 175 um
   piece. Five 35 um pieces match in lvs but simulate 2.2 % high.
 
