@@ -45,6 +45,7 @@ meas tran vhigh max v(vout) from=120u to=300u
 let under = (vbefore - vlow) * 1000
 let over = (vhigh - vbefore) * 1000
 if $guard > 0
+  wrdata step.dat v(vout)
   echo "undershoot_mv = $&under"
   echo "overshoot_mv = $&over"
 else

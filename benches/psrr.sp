@@ -44,6 +44,7 @@ meas ac rej_100k find vdb(vout) at=100k
 let psrr1k = -rej_1k
 let psrr100k = -rej_100k
 if $guard > 0
+  wrdata psrr.dat v(vout)
   echo "psrr_1k_db = $&psrr1k"
   echo "psrr_100k_db = $&psrr100k"
 else

@@ -81,6 +81,48 @@ the margin at 50 mA. Noise (28.0
 against 28.1 uV at fast) and PSRR (57.7 dB at slow on both) did not move. Nothing was changed; the
 margin stands 27 degrees above the limit.
 
+Model against the transistors
+-----------------------------
+
+The model's divider is 1 + R1 / R2(code), with R2(code) built from the fixed part, the unit times each
+open segment's weight and each closed switch's on-resistance, all measured by the model bench at the
+corner. Each closed switch is about 1 % of its segment at tt (3.8 to 62 ohm against 380 ohm to 6.1
+kohm), and leaving them out puts the model 1.3 mV above the transistors at code 16 and 3.0 mV above at
+code 31 (computed from the tt parameters), which would use the whole 3 mV limit. With the switches in
+R2, the model bench reads 0.0325 mV at tt, 0.0349 mV at slow and 0.0491 mV at fast over the 32 codes
+at 1 mA (limit 3 mV). The planted fault swapped_segments crosses the gates of two segments' switches
+in ar_divider and gives about 200 mV.
+
+- The noise density came from a .noise run whose raw file ngspice wrote in binary, which the reader of
+  ASCII raw files refused. The bench sets filetype=ascii before the noise analysis.
+- The amplifier's input for a given load (its offset with the loop broken at FBA) was first found with
+  one fine DC sweep of some 3000 points for each load and supply, which made the bench too slow for
+  CI. It now sweeps coarsely, then finely around the coarse crossing.
+
+Trim solver and tester task
+---------------------------
+
+- The first solver, a datapath of several wide multipliers, synthesised to 3,374 cells and took 6 min
+  7 s through the flow, most of it in routing. It now has one D(x) unit and chains its products
+  through one 64-bit adder, in about 102 cycles a solve, and synthesises to about 2,030 cells. The
+  flow's Kogge-Stone carry map is replaced by Yosys's own carry chains (SYNTH_OPERATIONS_ARGS = -booth,
+  since the variable can't be empty), and the floorplan is sparser (30 % utilisation, density 0.45),
+  because 55 % started detailed routing with more violations and took 8 min 12 s. The flow now takes
+  about 3 min on 2 cores. SYNTH_ARGS = -noabc gave a larger netlist and was dropped.
+- The ripple adders missed setup by 30 ns at a 20 ns period at the slow corner. The solver runs once a
+  die, so the clock is now 100 ns.
+- OpenSTA crashed (signal 11) counting fanout violations where no fanout limit is set. The flow
+  script counts them only where a limit exists.
+- The Python reference accepted readings that sit exactly on the divider's reach (25 v = 8 v_mid),
+  which the exact-integer solver rejects. trim_solve.py now refuses them within 1e-9 as well.
+- A die trimmed to exactly 2.500 V at code 0 or 31 sits within 0.001 code of a tie, so one reading
+  LSB decides the neighbour. The logic bench's end dies sit 2 mV inside the target.
+- Icarus rejects a task named solve, a SystemVerilog keyword.
+- The d_cosim row first printed VOUT whatever the task's verdict. Every mismatch sample is within
+  15 mV before trim, so a tester that left the die at code 16 would have passed. The deck now prints
+  vout_v only when the task passed as well as the operating-point guard, and the planted fault
+  solver_sign_cosim reruns the row with the solver's sign error.
+
 Simulator traps
 ---------------
 
@@ -116,6 +158,9 @@ Simulator traps
 - pytest.approx with only rel given still allows an absolute error of 1e-12, which is larger than
   any noise figure in volts, so the first noise known-answer tests passed whatever the value. They
   now give abs=0, and each was checked by planting a factor of 2 in the script.
+- KLayout writes the time of writing into a GDS header, so every `make layout` gave a new file and the
+  datasheet took the drawn core as changed since the sign-off run. layout/ar_core.py writes no time
+  stamps, and two builds now give the same bytes.
 - Every res_high_po piece has its own heads, so the gain resistor is drawn as one straight 175 um
   piece. Five 35 um pieces match in lvs but simulate 2.2 % high.
 

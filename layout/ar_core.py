@@ -562,4 +562,7 @@ draw("hvi", db.Box(SW_X - 500, SW_Y - 1500, SW_RIGHT + 500, SW_Y + SW_W + 1500))
 for net, (layer, box) in ports.items():
     core.shapes(layout.layer(*LABELS[layer])).insert(db.Text(net, box.center().x, box.center().y))
 
-layout.write(sys.argv[1])
+# No time stamps, so the same script writes the same bytes and a later build matches the sign-off run
+options = db.SaveLayoutOptions()
+options.gds2_write_timestamps = False
+layout.write(sys.argv[1], options)

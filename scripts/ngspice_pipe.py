@@ -10,6 +10,16 @@ class SpiceError(Exception):
     pass
 
 
+def command_setting():
+    """Run folder, header, netlist, supply, temperature and corner that signoff gives a command bench."""
+    try:
+        return (os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]),
+                os.environ.get("SIGNOFF_CORNER", "unnamed"))
+    except (KeyError, ValueError) as err:
+        raise SpiceError(f"sign-off environment incomplete: {err}") from None
+
+
 class Session:
     def __init__(self, deck, folder, log_name="ngspice.log", timeout=600):
         self.timeout = timeout

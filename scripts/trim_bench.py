@@ -9,7 +9,7 @@ import os
 import re
 import sys
 
-from ngspice_pipe import Session, SpiceError
+from ngspice_pipe import Session, SpiceError, command_setting
 from trim_solve import CODES, HIGH, LOW, MID, TrimError, first_code, nearer, neighbour
 
 TRIM_TEMP = 27.0
@@ -232,13 +232,9 @@ def run(folder, header, netlist, row_vin, row_temp):
 
 def main():
     try:
-        folder = os.environ["SIGNOFF_DIR"]
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        row_vin = float(os.environ["SIGNOFF_VDD"])
-        row_temp = float(os.environ["SIGNOFF_TEMP"])
-    except (KeyError, ValueError) as err:
-        print(f"trim: sign-off environment incomplete: {err}")
+        folder, header, netlist, row_vin, row_temp, _ = command_setting()
+    except SpiceError as err:
+        print(f"trim: {err}")
         return 2
     try:
         run(folder, header, netlist, row_vin, row_temp)

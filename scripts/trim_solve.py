@@ -12,6 +12,7 @@ MID = 16
 LOW = 8
 HIGH = 24
 RATIO_MID = 8.0 / 17.0
+REACH_TOLERANCE = 1e-9
 
 
 class TrimError(Exception):
@@ -31,9 +32,11 @@ def solve_code(v_low, v_mid, v_high, target=2.5, ratio_mid=RATIO_MID):
         raise TrimError(f"VOUT must rise with the code: {v_low:.4f}, {v_mid:.4f}, {v_high:.4f} V")
     gain_mid = 1.0 + 1.0 / ratio_mid
 
+    # A reading exactly on the divider's reach (25 v = 8 v_mid in 100 uV steps) must fail whichever way the
+    # float rounding falls, as it does in the exact RTL. One step inside it is still 2e-6 above a gain of 1.
     def ratio_at(vout):
         gain = vout / v_mid * gain_mid
-        if gain <= 1.0:
+        if gain <= 1.0 + REACH_TOLERANCE:
             raise TrimError(f"{vout:.4f} V is below the divider's reach")
         return 1.0 / (gain - 1.0)
 
@@ -61,3 +64,11 @@ def nearer(first, second, target=2.5):
     for code, vout in (first, second):
         _check(vout, f"VOUT at code {code}")
     return first if abs(first[1] - target) <= abs(second[1] - target) else second
+
+
+def solved_neighbour(v_low, v_mid, v_high, target=2.5):
+    """The code next to the first one on the side of the solved value (upward on a whole code), or None at an end."""
+    exact = solve_code(v_low, v_mid, v_high, target)
+    code = min(CODES - 1, max(0, int(math.floor(exact + 0.5))))
+    other = code + 1 if exact >= code else code - 1
+    return other if 0 <= other < CODES else None

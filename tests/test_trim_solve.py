@@ -1,6 +1,6 @@
 import pytest
 
-from trim_solve import TrimError, first_code, nearer, neighbour, solve_code
+from trim_solve import TrimError, first_code, nearer, neighbour, solve_code, solved_neighbour
 
 R1 = 170e3
 R2_MID = 80e3
@@ -71,3 +71,27 @@ def test_garbled_input_fails(bad):
         solve_code(bad, vout(16), vout(24))
     with pytest.raises(TrimError):
         nearer((1, bad), (2, 2.5))
+
+
+@pytest.mark.parametrize("mid", [775, 2525, 25000, 26275, 65525])
+def test_reading_on_the_divider_reach_fails(mid):
+    # 25 v_low = 8 v_mid in 100 uV steps is a gain of exactly 1, whichever way the float rounding falls
+    on_reach = 8 * mid // 25
+    high = min(mid + 1000, 65535)
+    with pytest.raises(TrimError):
+        first_code(on_reach * 1e-4, mid * 1e-4, high * 1e-4)
+    with pytest.raises(TrimError):
+        first_code((mid * 39 // 40) * 1e-4, mid * 1e-4, high * 1e-4, target=on_reach * 1e-4)
+    first_code((on_reach + 1) * 1e-4, mid * 1e-4, high * 1e-4)
+    first_code((mid * 39 // 40) * 1e-4, mid * 1e-4, high * 1e-4, target=(on_reach + 1) * 1e-4)
+
+
+def test_solved_neighbour_follows_the_solved_side():
+    vref = 0.8 * 2.57 / 2.5
+    readings = vout(8, vref), vout(16, vref), vout(24, vref)
+    exact = solve_code(*readings)
+    code = first_code(*readings)
+    assert solved_neighbour(*readings) == (code + 1 if exact >= code else code - 1)
+    assert solved_neighbour(2.4377, 2.5, 2.5672) == 17
+    assert solved_neighbour(2.5915, 2.6577, 2.7292) is None
+    assert solved_neighbour(2.2889, 2.3474, 2.4105) is None

@@ -1,0 +1,116 @@
+// Real-number model of the ARMOR-RAIL regulator, parameterised per corner from its block benches.
+`timescale 1ns/1ps
+
+module ar_model #(
+  // REFERENCE AND AMPLIFIER
+  parameter real VREF_V = 0.8,
+  parameter real OFFSET_V = 0.0,          // FB less VREF at LOAD_REF_A and VIN_REF_V
+  parameter real LOAD_REF_A = 1.0e-3,
+  parameter real VIN_REF_V = 3.3,
+  parameter real TRANSRES_OHM = 0.0,      // FB shift per ampere of load above LOAD_REF_A
+  parameter real LIGHT_TRANSRES_OHM = 0.0,  // and below it, where the pass leaves strong inversion
+  parameter real LINE_V_PER_V = 0.0,      // FB shift per volt of VIN
+
+  // DIVIDER
+  parameter real R1_OHM = 168.0e3,
+  parameter real R2_FIXED_OHM = 73.3e3,
+  parameter real UNIT_OHM = 380.0,
+  parameter real RON0_OHM = 7.0,
+  parameter real RON1_OHM = 7.0,
+  parameter real RON2_OHM = 7.0,
+  parameter real RON3_OHM = 7.0,
+  parameter real RON4_OHM = 7.0,
+
+  // PASS AND OUTPUT
+  parameter real RON_PASS_OHM = 4.0,      // fully driven pass, VIN to VOUT
+  parameter real COUT_F = 1.0e-6,
+
+  // LOOP
+  parameter real LOOP_POLE_HZ = 100.0e3,  // closed-loop dominant pole, near the crossover
+  parameter real SECOND_POLE_HZ = 300.0e3,
+
+  // NOISE
+  parameter real NOISE_V_RTHZ = 90.0e-9,  // output density, flat equivalent over 10 Hz to 100 kHz
+  parameter integer SEED = 1,
+
+  parameter real STEP_NS = 20.0
+) (
+  input  real        vin,
+  input  real        iload,
+  input  logic [4:0] trim,
+  input  logic       en,
+  input  real        die_offset_v,        // the die's own input offset, 0 for a nominal die
+  output real        vout
+);
+
+  localparam real PI = 3.14159265358979;
+  localparam real STEP_S = STEP_NS * 1.0e-9;
+
+  // DIVIDER EQUATION
+  // A high TRIM bit shorts its segment, leaving the switch's own resistance in the string.
+  function automatic real r2_of(input logic [4:0] code);
+    real r2;
+    r2 = R2_FIXED_OHM;
+    r2 += code[0] ? RON0_OHM :  1.0 * UNIT_OHM;
+    r2 += code[1] ? RON1_OHM :  2.0 * UNIT_OHM;
+    r2 += code[2] ? RON2_OHM :  4.0 * UNIT_OHM;
+    r2 += code[3] ? RON3_OHM :  8.0 * UNIT_OHM;
+    r2 += code[4] ? RON4_OHM : 16.0 * UNIT_OHM;
+    return r2;
+  endfunction
+
+  function automatic real gain_of(input logic [4:0] code);
+    return 1.0 + R1_OHM / r2_of(code);
+  endfunction
+
+  // STATIC OPERATING POINT
+  function automatic real regulated(input real supply, input real load, input logic [4:0] code,
+                                    input real offset);
+    real feedback;
+    feedback = VREF_V + OFFSET_V + offset + LINE_V_PER_V * (supply - VIN_REF_V);
+    if (load >= LOAD_REF_A)
+      feedback += TRANSRES_OHM * (load - LOAD_REF_A);
+    else
+      feedback += LIGHT_TRANSRES_OHM * (load - LOAD_REF_A);
+    return feedback * gain_of(code);
+  endfunction
+
+  function automatic real dropout_limit(input real supply, input real load);
+    return supply - RON_PASS_OHM * load;
+  endfunction
+
+  // LOOP SECTIONS AND NOISE
+  // The noise is white at the sample rate, so its density below the loop poles is NOISE_V_RTHZ.
+  real alpha1, alpha2, noise_sigma;
+  real section1, section2, target;
+  integer seed_state;
+
+  initial begin
+    alpha1 = 1.0 - $exp(-2.0 * PI * LOOP_POLE_HZ * STEP_S);
+    alpha2 = 1.0 - $exp(-2.0 * PI * SECOND_POLE_HZ * STEP_S);
+    noise_sigma = NOISE_V_RTHZ * $sqrt(0.5 / STEP_S);
+    seed_state = SEED;
+    section1 = 0.0;
+    section2 = 0.0;
+    vout = 0.0;
+  end
+
+  always #(STEP_NS) begin
+    if (en === 1'b1) begin
+      target = regulated(vin, iload, trim, die_offset_v);
+      if (target > dropout_limit(vin, iload))
+        target = dropout_limit(vin, iload);
+      target += noise_sigma * $dist_normal(seed_state, 0, 1000000) * 1.0e-6;
+      section1 += alpha1 * (target - section1);
+      section2 += alpha2 * (section1 - section2);
+    end else begin
+      // Pass gate at VIN: the load alone discharges the output capacitor
+      section2 -= iload * STEP_S / COUT_F;
+      if (section2 < 0.0)
+        section2 = 0.0;
+      section1 = section2;
+    end
+    vout = section2;
+  end
+
+endmodule

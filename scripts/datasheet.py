@@ -1,0 +1,636 @@
+import argparse
+import csv
+import fnmatch
+import hashlib
+import json
+import math
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+from plots import corner_of_folder, netlist_words, read_corners, read_deck, read_figures, read_netlists
+from spicedata import DataError
+
+TYPICAL = "tt"
+TABLE_COLUMNS = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
+VALUES_COLUMNS = ["row", "where", "value", "unit", "netlist"]
+SPREAD_COLUMNS = ["corner", "draws", "mean_mv", "sigma_mv", "worst_mv"]
+PINS = [
+    ("VIN", "supply", "2.75 to 3.6 V", "Supply, source and body of the pass device"),
+    ("VOUT", "output", "2.500 V, 0.1 to 50 mA",
+     "Regulated output and the divider's sense point. Needs 1 uF off the macro with 10 mohm to 0.3 ohm "
+     "of ESR"),
+    ("GND", "ground", "0 V", "Ground and substrate tap"),
+    ("VREF", "analog input", "0.800 V through 10 kohm", "Reference of the error amplifier"),
+    ("EN", "input", "VIN or GND", "High enables the macro, low shuts it down"),
+    ("TRIM0", "input", "VIN or GND", "Trim code bit 0 (1 unit of R2)"),
+    ("TRIM1", "input", "VIN or GND", "Trim code bit 1 (2 units)"),
+    ("TRIM2", "input", "VIN or GND", "Trim code bit 2 (4 units)"),
+    ("TRIM3", "input", "VIN or GND", "Trim code bit 3 (8 units)"),
+    ("TRIM4", "input", "VIN or GND", "Trim code bit 4 (16 units), high at the mid code 16"),
+]
+CURVES = [
+    ("noise_density.png", "noise", "Output noise density at 10 mA and code 16"),
+    ("psrr.png", "psrr", "Power-supply rejection at 10 mA and code 16"),
+    ("loop_gain.png", "stability", "Loop gain and phase at 0.1 and 50 mA, ESR 10 mohm"),
+    ("load_step.png", "load_step", "Load step from 1 to 50 mA and back with 1 us edges, ESR 10 mohm"),
+]
+LAYOUT_PICTURE = "ar_core_layout.png"
+
+
+# READERS
+
+def read_limits(path, key="spec"):
+    """[[spec]] rows of a TOML file, in file order."""
+    try:
+        with open(path, "rb") as handle:
+            data = tomllib.load(handle)
+    except (OSError, tomllib.TOMLDecodeError) as err:
+        raise DataError(f"cannot read {path}: {err}") from err
+    rows = data.get(key, [])
+    for row in rows:
+        if "name" not in row or "figure" not in row or "." not in row["figure"]:
+            raise DataError(f"{path}: a [[{key}]] row lacks its name or BENCH.NAME figure")
+    return rows
+
+
+def number_or_none(text, where):
+    text = text.strip()
+    if not text:
+        return None
+    try:
+        value = float(text)
+    except ValueError as err:
+        raise DataError(f"{where}: {text!r} is not a number") from err
+    if not math.isfinite(value):
+        raise DataError(f"{where}: {text!r} is not finite")
+    return value
+
+
+def read_table(path):
+    """{about text: cells} from signoff's spec/table.md."""
+    try:
+        lines = [line.strip() for line in Path(path).read_text().splitlines() if line.strip()]
+    except OSError as err:
+        raise DataError(f"cannot read {path}: {err}") from err
+    if len(lines) < 2:
+        raise DataError(f"{path} holds no table")
+
+    def cells(line, number):
+        if not (line.startswith("|") and line.endswith("|")):
+            raise DataError(f"{path}:{number}: not a table line: {line}")
+        return [cell.strip() for cell in line[1:-1].split("|")]
+
+    if cells(lines[0], 1) != TABLE_COLUMNS:
+        raise DataError(f"{path}: header is not {' | '.join(TABLE_COLUMNS)}")
+    if not all(set(cell) <= set("-:") and cell for cell in cells(lines[1], 2)):
+        raise DataError(f"{path}:2: no separator line")
+    table = {}
+    for number, line in enumerate(lines[2:], 3):
+        row = cells(line, number)
+        if len(row) != len(TABLE_COLUMNS):
+            raise DataError(f"{path}:{number}: {len(row)} cells, expected {len(TABLE_COLUMNS)}")
+        entry = dict(zip(TABLE_COLUMNS, row))
+        for column in ("Worst", "Least", "Greatest"):
+            entry[column] = number_or_none(entry[column], f"{path}:{number}")
+        if not entry["Status"]:
+            raise DataError(f"{path}:{number}: no status")
+        if entry["Row"] in table:
+            raise DataError(f"{path}:{number}: row '{entry['Row']}' appears twice")
+        table[entry["Row"]] = entry
+    return table
+
+
+def read_values(path):
+    """{row: [(where, value, unit, netlist)]} from signoff's spec/values.csv."""
+    try:
+        with open(path, newline="") as handle:
+            rows = list(csv.reader(handle))
+    except OSError as err:
+        raise DataError(f"cannot read {path}: {err}") from err
+    if not rows or rows[0] != VALUES_COLUMNS:
+        raise DataError(f"{path}: header is not {','.join(VALUES_COLUMNS)}")
+    values = {}
+    for number, row in enumerate(rows[1:], 2):
+        if not row:
+            continue
+        if len(row) != len(VALUES_COLUMNS):
+            raise DataError(f"{path}:{number}: {len(row)} fields, expected {len(VALUES_COLUMNS)}")
+        name, where, text, unit, netlist = (field.strip() for field in row)
+        value = number_or_none(text, f"{path}:{number}")
+        if not name or not where or value is None:
+            raise DataError(f"{path}:{number}: row, where and value must all be given")
+        values.setdefault(name, []).append((where, value, unit, netlist))
+    if not values:
+        raise DataError(f"{path} holds no value")
+    return values
+
+
+def read_pending(path):
+    """[(key, reason)] of signoff/pending."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as err:
+        raise DataError(f"cannot read {path}: {err}") from err
+    pending = []
+    for number, line in enumerate(lines, 1):
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        fields = line.split(None, 1)
+        if len(fields) != 2 or not fields[1].strip():
+            raise DataError(f"{path}:{number}: a pending row needs a key and a reason")
+        pending.append((fields[0], fields[1].strip()))
+    return pending
+
+
+def read_spread(path):
+    """[{corner, draws, mean_mv, sigma_mv, worst_mv}] from the tester task's summary.csv."""
+    try:
+        with open(path, newline="") as handle:
+            rows = list(csv.reader(handle))
+    except OSError as err:
+        raise DataError(f"cannot read {path} ({err.strerror}): the tester task's spread run has not "
+                        "written it") from err
+    if not rows or [field.strip() for field in rows[0]] != SPREAD_COLUMNS:
+        raise DataError(f"{path}: header is not {','.join(SPREAD_COLUMNS)}")
+    spread = []
+    for number, row in enumerate(rows[1:], 2):
+        if not row:
+            continue
+        if len(row) != len(SPREAD_COLUMNS):
+            raise DataError(f"{path}:{number}: {len(row)} fields, expected {len(SPREAD_COLUMNS)}")
+        corner = row[0].strip()
+        numbers = [number_or_none(field, f"{path}:{number}") for field in row[1:]]
+        if not corner or None in numbers:
+            raise DataError(f"{path}:{number}: every field must be given")
+        draws, mean, sigma, worst = numbers
+        if draws != int(draws) or draws < 1:
+            raise DataError(f"{path}:{number}: draws must be a positive whole number")
+        if sigma < 0:
+            raise DataError(f"{path}:{number}: negative sigma")
+        spread.append({"corner": corner, "draws": int(draws), "mean_mv": mean, "sigma_mv": sigma,
+                       "worst_mv": worst})
+    if not spread:
+        raise DataError(f"{path} holds no corner")
+    return spread
+
+
+def read_report(path):
+    try:
+        report = json.loads(Path(path).read_text())
+    except (OSError, json.JSONDecodeError) as err:
+        raise DataError(f"cannot read {path}: {err}") from err
+    for key in ("name", "verdict", "figures", "inputs"):
+        if key not in report:
+            raise DataError(f"{path} has no {key}")
+    return report
+
+
+def changed_inputs(report, root):
+    """Inputs of a run whose files are now missing or differ from what the run read."""
+    changed = []
+    for name, digest in sorted(report["inputs"].items()):
+        try:
+            now = hashlib.sha256((Path(root) / name).read_bytes()).hexdigest()
+        except OSError:
+            now = None
+        if now != digest:
+            changed.append(name)
+    return changed
+
+
+def subckt_ports(path, name):
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as err:
+        raise DataError(f"cannot read {path}: {err}") from err
+    for line in lines:
+        fields = line.split()
+        if len(fields) > 2 and fields[0].lower() == ".subckt" and fields[1] == name:
+            return fields[2:]
+    raise DataError(f"{path} has no subcircuit {name}")
+
+
+# SELECTION
+
+def corner_of(where):
+    return where.split()[0]
+
+
+def summarize(entries):
+    """Least and greatest with where they occur, and the typical-corner values, of one row."""
+    if not entries:
+        return None
+    least = min(entries, key=lambda entry: entry[1])
+    greatest = max(entries, key=lambda entry: entry[1])
+    typical = [entry[1] for entry in entries if corner_of(entry[0]) == TYPICAL]
+    corners = []
+    for entry in entries:
+        if corner_of(entry[0]) not in corners:
+            corners.append(corner_of(entry[0]))
+    return {"min": least[1], "min_where": least[0], "max": greatest[1], "max_where": greatest[0],
+            "typical": typical, "corners": corners}
+
+
+def pending_reason(pending, config, row):
+    key = f"{config}:spec:{row}"
+    for pattern, reason in pending:
+        if fnmatch.fnmatchcase(key, pattern):
+            return reason
+    return None
+
+
+def row_status(status, reason, stretch):
+    """met, reported, not measured, unmet or pending: never 'met' unless signoff printed it."""
+    suffix = " (stretch)" if stretch else ""
+    if reason is not None:
+        return f"pending: {reason}"
+    if status.startswith("met"):
+        return "met" + suffix
+    if status.startswith("measured"):
+        return "reported, no limit"
+    if status.startswith("not measured"):
+        return "not measured"
+    return f"unmet{suffix}: signoff reads '{status}'"
+
+
+def limit_words(row):
+    low, high = row.get("min"), row.get("max")
+    if low is not None and high is not None:
+        return f"{low:g} to {high:g}"
+    if low is not None:
+        return f"at least {low:g}"
+    if high is not None:
+        return f"at most {high:g}"
+    return "none"
+
+
+def figure(value):
+    return f"{value:.5g}" if value is not None else "—"
+
+
+def typical_words(values):
+    if not values:
+        return "—"
+    if len(values) == 1:
+        return figure(values[0])
+    return f"{figure(min(values))} to {figure(max(values))}"
+
+
+# RUN FOLDERS
+
+def logic_benches(path):
+    """Benches of a configuration that simulate no cell of the macro (the trim logic's)."""
+    try:
+        with open(path, "rb") as handle:
+            benches = tomllib.load(handle).get("bench", [])
+    except (OSError, tomllib.TOMLDecodeError) as err:
+        raise DataError(f"cannot read {path}: {err}") from err
+    return {bench["name"] for bench in benches if "no_corners" in bench and "cell" not in bench}
+
+
+def bench_netlist(run, bench, logic=()):
+    """Wording of the netlists that every run folder of a bench used, or None if it never ran."""
+    if bench in logic:
+        return "logic, no transistors"
+    kinds = {netlist_words(read_netlists(path.parent))
+             for path in sorted((Path(run) / "spec" / bench).glob("*/cells.spice"))}
+    if len(kinds) > 1:
+        raise DataError(f"runs of bench {bench} used different netlists: {sorted(kinds)}")
+    if not kinds:
+        return None
+    words = kinds.pop()
+    return f"model against {words}" if bench == "model" else words
+
+
+def printed_figures(run, corners, bench, name):
+    """[(where, value)] of one printed figure over every run folder of a bench."""
+    folders = sorted(path.parent for path in (Path(run) / "spec" / bench).glob("*/run.log"))
+    if not folders:
+        raise DataError(f"no run folder of bench {bench} under {Path(run) / 'spec'}")
+    found = []
+    for folder in folders:
+        values = read_figures(folder).get(name, [])
+        if len(values) != 1 or not math.isfinite(values[0]):
+            raise DataError(f"{folder / 'run.log'}: expected one finite '{name} = ...' line")
+        deck = read_deck(folder)
+        where = f"{corner_of_folder(folder, corners)}, {deck['vdd']:g} V, {deck['temp']:g} C"
+        found.append(((list(corners).index(corner_of_folder(folder, corners)), deck["temp"], deck["vdd"]),
+                      where, values[0]))
+    return [(where, value) for _, where, value in sorted(found)]
+
+
+# DOCUMENT
+
+def row_lines(rows, table, values, pending, run, config, logic):
+    lines = ["| Row | Conditions | Limit | Min | Typ (tt) | Max | Unit | Worst at | Bench, corners | Netlist "
+             "| Status |",
+             "|---|---|---|---|---|---|---|---|---|---|---|"]
+    for row in rows:
+        name, bench = row["name"], row["figure"].split(".")[0]
+        entry = table.get(row.get("about", ""))
+        summary = summarize(values.get(name, []))
+        if entry is None and not values.get(name):
+            lines.append(f"| {name} | {row.get('about', '')} | {limit_words(row)} | — | — | — | "
+                         f"{row.get('unit', '')} | — | {bench}, not run | not simulated | not in the sign-off run |")
+            continue
+        if entry is None:
+            raise DataError(f"row {name} has values in values.csv but is not in table.md")
+        status = row_status(entry["Status"], pending_reason(pending, config, name), row.get("stretch", False))
+        netlist = bench_netlist(run, bench, logic) if summary else None
+        if summary and bench in logic:
+            where, runs = "—", f"{bench}, no analog corner"
+        elif summary:
+            where = entry["Where"] or "—"
+            runs = f"{bench}, {'/'.join(summary['corners'])}"
+            if row.get("samples"):
+                runs += f", {row['samples']} samples"
+        else:
+            where, runs = "—", f"{bench}, not run"
+        lines.append(
+            f"| {name} | {row.get('about', '')} | {limit_words(row)} | "
+            f"{figure(summary['min']) if summary else '—'} | "
+            f"{typical_words(summary['typical']) if summary else '—'} | "
+            f"{figure(summary['max']) if summary else '—'} | {row.get('unit', '')} | {where} | {runs} | "
+            f"{netlist or 'not simulated'} | {status} |")
+    return lines
+
+
+def corner_words(path):
+    try:
+        with open(path, "rb") as handle:
+            corners = tomllib.load(handle)["corner"]
+        words = []
+        for corner in corners:
+            extra = "".join(f", {key} {corner[key]}" for key in ("res", "cap") if key in corner)
+            words.append(f"{corner['name']} ({corner['process']}, {corner['vdd']:g} V, "
+                         f"{corner['temp']:g} C{extra})")
+    except (OSError, KeyError, tomllib.TOMLDecodeError) as err:
+        raise DataError(f"cannot read the corners of {path}: {err}") from err
+    return ", ".join(words[:-1]) + " and " + words[-1] if len(words) > 1 else words[0]
+
+
+def corner_table(title, unit, entries):
+    lines = [f"| Corner | {title} ({unit}) |", "|---|---|"]
+    lines += [f"| {where} | {figure(value)} |" for where, value in entries]
+    return lines
+
+
+def build(args):
+    run, core_run = Path(args.run), Path(args.core_run)
+    limits = read_limits(args.limits)
+    own = [row for row in read_limits(args.config) if row["name"] not in {r["name"] for r in limits}]
+    table = read_table(run / "spec" / "table.md")
+    values = read_values(run / "spec" / "values.csv")
+    pending = read_pending(args.pending)
+    report, core_report = read_report(run / "report.json"), read_report(core_run / "report.json")
+    config = report["name"]
+
+    known = {row["name"] for row in limits + own}
+    strays = sorted(set(values) - known)
+    if strays:
+        raise DataError(f"values.csv has rows that no configuration names: {', '.join(strays)}")
+
+    changed = changed_inputs(report, ".") + [f"{name} (drawn area)" for name in changed_inputs(core_report, ".")]
+    absent = [row["name"] for row in limits + own if row.get("about", "") not in table]
+    if absent:
+        changed.append(f"{args.config} (rows not in the run: {', '.join(absent)})")
+    if changed and not args.allow_changed:
+        raise DataError("files changed since the sign-off run: " + ", ".join(changed)
+                        + "; rerun signoff run on both configurations")
+    gds = "build/layout/ar_core.gds"
+    if report["inputs"].get(gds) != core_report["inputs"].get(gds):
+        raise DataError(f"the two runs read different {gds}")
+    area = core_report["figures"].get("ar_core.area_um2")
+    if not isinstance(area, (int, float)) or not area > 0:
+        raise DataError(f"{core_run / 'report.json'} gives no ar_core.area_um2")
+
+    ports = subckt_ports(args.macro, "armor_rail")
+    if ports != [pin[0] for pin in PINS]:
+        raise DataError(f"armor_rail's ports are {' '.join(ports)}, the pin table has "
+                        f"{' '.join(pin[0] for pin in PINS)}")
+
+    corners = read_corners(args.limits)
+    inrush = printed_figures(run, corners, "enable_start", "inrush_a")
+    shutdown = printed_figures(run, corners, "shutdown", "ishdn_ua")
+    leakage = printed_figures(run, corners, "shutdown", "leak_ua")
+    spread = None
+    if args.spread is not None:
+        spread = read_spread(args.spread)
+    for picture in [LAYOUT_PICTURE] + [name for name, _, _ in CURVES]:
+        if not (Path(args.doc) / picture).is_file():
+            raise DataError(f"{Path(args.doc) / picture} is missing: run make plots (or make layout-png)")
+
+    return {
+        "limits": limits, "own": own, "table": table, "values": values, "pending": pending, "run": run,
+        "config": config, "report": report, "core_report": core_report, "changed": changed, "area": area,
+        "inrush": inrush, "shutdown": shutdown, "leakage": leakage, "spread": spread,
+        "shutdown_netlist": bench_netlist(run, "shutdown"),
+        "inrush_netlist": bench_netlist(run, "enable_start"), "logic": logic_benches(args.config),
+        "args": args,
+    }
+
+
+def render(data):
+    args = data["args"]
+    run_command = f"signoff run {args.config}"
+    core_command = f"signoff run {Path(args.config).parent / 'ar_core.toml'}"
+    command = "python3 scripts/datasheet.py" + "".join(
+        f" {flag}" for flag, on in (("--allow-changed", args.allow_changed),
+                                    ("--no-spread", args.spread is None)) if on)
+    out = []
+    add = out.append
+
+    add("# ARMOR-RAIL datasheet")
+    add("")
+    add(f"*Generated by `{command}` (make datasheet) from {data['run']}/spec/table.md, "
+        f"{data['run']}/spec/values.csv, {data['run']}/report.json and the run folders beside them, "
+        f"{Path(args.core_run) / 'report.json'}, {args.limits}, {args.config}, {args.pending}"
+        + (f" and {args.spread}" if data["spread"] is not None else "")
+        + ". Edit the generator, not this file.*")
+    add("")
+
+    add("## Description")
+    add("")
+    add("ARMOR-RAIL is a 2.5 V, 50 mA low-noise PMOS LDO hard macro with a 5-bit production output trim, "
+        "for automotive sensor-interface chips on a 3.3 V rail. It is built in SKY130 with the 5 V devices. "
+        "It runs from VIN of 2.75 to 3.6 V over -40 to 125 C and drives 0.1 to 50 mA into an off-macro "
+        "1 uF capacitor with 10 mohm to 0.3 ohm of ESR. A 0.800 V reference arrives through 10 kohm, and "
+        "VOUT is VREF (1 + R1/R2) with R1:R2 = 17:8 at the mid code.")
+    add("")
+    add("A beta-multiplier bias with a start-up branch feeds a native-NMOS error amplifier with a PMOS "
+        "mirror load. A native source follower drives the gate of the pfet_g5v0d10v5 pass array, and the "
+        "output pole is dominant. A 47 pF MIM feed-forward capacitor across R1 pulls the noise gain towards "
+        "unity above about 20 kHz and adds phase lead near crossover. Five binary segments of R2, each "
+        "shorted by an nfet_g5v0d10v5 switch, trim VOUT by about +/-5 %. The macro holds no logic.")
+    add("")
+    add("The core ar_core (bias, amplifier, buffer, the divider with its switches and capacitor, and a "
+        "40 uA no-load bleeder) is drawn and extracted. The pass array ar_pass is a schematic with "
+        "estimated gate and drain wiring.")
+    add("")
+
+    add("## Pins")
+    add("")
+    add("EN and TRIM[4:0] are driven to VIN or GND. A high TRIM pin shorts its segment of R2, which "
+        "raises VOUT by about 8 mV a unit. Code 16 (TRIM4 high, the others low) is the untrimmed mid "
+        "code.")
+    add("")
+    add("| Pin | Type | Level | Function |")
+    add("|---|---|---|---|")
+    for pin in PINS:
+        add("| " + " | ".join(pin) + " |")
+    add("")
+
+    add("## Electrical characteristics")
+    add("")
+    add(f"Every figure below was printed by `{run_command}` (verdict {data['report']['verdict']}) at "
+        f"its row's corners, {corner_words(args.limits)}, with the temperatures, supplies, loads, ESR and "
+        "mismatch samples that the row names. Min and max are taken over all of them, and Typ over the "
+        "values at tt, given as a range where the row has several there. Worst at is where signoff "
+        "judges the row.")
+    add("")
+    add("The Netlist column says what each bench simulated. An extracted ar_core is Magic's extraction "
+        "of the drawn core, with its devices and wiring capacitance. signoff's own table calls these rows "
+        "\"on the schematic\" because ar_pass has no layout and is always simulated from its schematic.")
+    add("")
+    add("### Rows of the specification")
+    add("")
+    out.extend(row_lines(data["limits"], data["table"], data["values"], data["pending"], data["run"],
+                         data["config"], data["logic"]))
+    add("")
+    if data["own"]:
+        add("### Further rows of the design")
+        add("")
+        out.extend(row_lines(data["own"], data["table"], data["values"], data["pending"], data["run"],
+                             data["config"], data["logic"]))
+        add("")
+
+    add("## Enable and shutdown")
+    add("")
+    add("With EN high the bias leaves its zero state through the start-up branch, the amplifier and "
+        "buffer currents flow and the buffer's pull-up releases the pass gate. With EN low the bias, "
+        "amplifier and buffer are off and the pass gate is pulled to VIN, so the pass device is off and "
+        "VOUT falls with the load. The divider stays on VOUT.")
+    add("")
+    add(f"The shutdown bench holds EN low and VOUT at 0 V at 3.6 V and 125 C (`{run_command}`, bench "
+        f"shutdown, {data['shutdown_netlist']}). VIN current is the whole macro's, and the leakage is "
+        "the pass device's drain current into VOUT.")
+    add("")
+    add("| Corner | VIN current (uA) | Pass leakage (uA) |")
+    add("|---|---|---|")
+    leakage = dict(data["leakage"])
+    for where, value in data["shutdown"]:
+        add(f"| {where} | {figure(value)} | {figure(leakage[where])} |")
+    add("")
+    add("EN rising with VIN present charges the output capacitor through a fully-on pass device. The "
+        "macro has no soft start or current limit, so the supply must deliver the peak below at every "
+        "enable. No row of the specification bounds it. The enable_start bench raises EN with a 1 us edge "
+        f"into 1 uF, 10 mohm and a 1 mA load, and prints the peak VIN current as inrush_a (`{run_command}`, "
+        f"bench enable_start, {data['inrush_netlist']}).")
+    add("")
+    out.extend(corner_table("Peak VIN current", "A", data["inrush"]))
+    add("")
+
+    add("## Output trim")
+    add("")
+    add("Each die is trimmed once, at 27 C, and keeps its code over supply and temperature:")
+    add("")
+    add("1. Hold VIN at 3.3 V, EN high and the load at 1 mA.")
+    add("2. Apply code 16 and measure VOUT.")
+    add("3. Apply codes 8 and 24 and measure VOUT at each, which gives the step of the divider.")
+    add("4. Solve for the code on the divider's ratio, since VOUT goes as 1 + R1/R2 and not linearly in "
+        "the code, and apply it.")
+    add("5. Measure the neighbouring code towards 2.500 V and keep whichever of the two is nearer.")
+    add("")
+    add("The vout_trimmed row above applies this procedure on the transistors at every corner and mismatch "
+        "sample and then measures VOUT at the row's supply and temperature, and vout_untrimmed gives the "
+        "error at code 16 before trim.")
+    add("")
+    add("On the production tester the procedure is the SystemVerilog task trim_die (tester/trim_tester.sv). "
+        "Its arithmetic is rtl/trim_solver.sv, which takes VOUT at codes 8, 16 and 24 in steps of 100 uV, "
+        "solves on the divider's ratio in exact integers and names the neighbour to try. The logic rows "
+        "above give its self-checking bench, its reset test and its routed timing on sky130hd. The "
+        "trimmed_cosim row runs the same task in Icarus through d_cosim on the transistor mismatch samples "
+        "at tt.")
+    add("")
+    if data["spread"] is not None:
+        add(f"The tester task's run on the real-number model gives the residual spread after trim below "
+            f"({args.spread}, written by make trim-spread). The same seeded input offsets are drawn at "
+            f"every corner, with the model's parameters from the model bench at that corner, and the residual "
+            f"is VOUT after trim less 2.500 V. These figures come from the model.")
+        add("")
+        add("| Corner | Draws | Mean (mV) | Sigma (mV) | Worst (mV) |")
+        add("|---|---|---|---|---|")
+        for entry in data["spread"]:
+            add(f"| {entry['corner']} | {entry['draws']} | {figure(entry['mean_mv'])} | "
+                f"{figure(entry['sigma_mv'])} | {figure(entry['worst_mv'])} |")
+    else:
+        reason = next((text for key, text in data["pending"] if key == "tester_task"),
+                      "no pending row names the tester task")
+        add(f"The residual spread of the tester task on the model is not given, because "
+            f"{args.spread_path} was not read. The pending list gives the reason: {reason}.")
+    add("")
+
+    add("## Layout")
+    add("")
+    add(f"The drawn ar_core measures {data['area']:,.0f} um2 ({data['area'] / 1e6:.4f} mm2), from the layout "
+        f"as `{core_command}` reports it (ar_core.area_um2, verdict {data['core_report']['verdict']}). The "
+        "pass array is not drawn and is not included.")
+    add("")
+    add(f"![drawn ar_core]({LAYOUT_PICTURE})")
+    add("")
+
+    add("## Curves")
+    add("")
+    add("Each curve comes from one `signoff sim` run at tt on the extracted ar_core with the schematic "
+        "ar_pass, and names its command on the figure.")
+    add("")
+    for picture, bench, caption in CURVES:
+        add(f"![{caption}]({picture})")
+        add("")
+        add(f"*{caption}, bench {bench}.*")
+        add("")
+
+    add("## Sources")
+    add("")
+    if data["changed"]:
+        add("These inputs have changed since the sign-off run, so the figures above are from the earlier "
+            "files: " + ", ".join(data["changed"]) + ".")
+    else:
+        add("Every input that the sign-off runs read is unchanged since they ran.")
+    add("")
+    return "\n".join(out)
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(prog="datasheet.py")
+    parser.add_argument("--run", default="build/signoff/armor_rail")
+    parser.add_argument("--core-run", default="build/signoff/ar_core")
+    parser.add_argument("--limits", default="signoff/armor_rail.limits.toml")
+    parser.add_argument("--config", default="signoff/armor_rail.toml")
+    parser.add_argument("--pending", default="signoff/pending")
+    parser.add_argument("--macro", default="ip/armor_rail.spice")
+    parser.add_argument("--spread", default="build/trim_spread/summary.csv")
+    parser.add_argument("--no-spread", action="store_true",
+                        help="write the residual spread as not given instead of failing without it")
+    parser.add_argument("--allow-changed", action="store_true",
+                        help="accept inputs changed since the run, and list them")
+    parser.add_argument("--doc", default="doc")
+    parser.add_argument("--out", default="doc/datasheet.md")
+    args = parser.parse_args(argv[1:])
+    args.spread_path = args.spread
+    if args.no_spread:
+        args.spread = None
+    try:
+        text = render(build(args))
+        Path(args.out).write_text(text)
+    except (DataError, OSError) as err:
+        print(f"datasheet: {err}", file=sys.stderr)
+        return 1
+    print(f"wrote {args.out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

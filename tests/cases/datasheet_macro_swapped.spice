@@ -1,0 +1,2 @@
+.subckt armor_rail VIN GND VOUT VREF EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
+.ends armor_rail

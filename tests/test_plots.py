@@ -1,0 +1,194 @@
+import math
+
+import pytest
+
+from conftest import CASES
+from plots import (DataError, corner_of_folder, find_run, one_figure, psrr_curve, pwl_load, read_corners,
+                   read_deck, read_netlists, require_extracted_core, spectrum_treatment, spice_number,
+                   step_curve)
+from noise_sum import split_devices
+
+SIM = CASES / "datasheet_sim"
+CORNERS = {"tt": "tt", "slow": "ss", "fast": "ff"}
+
+
+# SPICE NUMBERS AND DECKS
+
+@pytest.mark.parametrize("text, value", [("10m", 0.01), ("1M", 1e-3), ("2meg", 2e6), ("0.05", 0.05),
+                                         ("1e-4", 1e-4), ("47p", 47e-12), ("20u", 20e-6), ("3.3V", 3.3)])
+def test_spice_number(text, value):
+    assert spice_number(text) == pytest.approx(value, rel=1e-12)
+
+
+def test_spice_number_garbled():
+    with pytest.raises(DataError):
+        spice_number("ten")
+
+
+def test_deck_takes_last_param():
+    deck = read_deck(SIM / "armor_rail.sim.stability/spec/stability/tt_esr_0.01_iload_0.05")
+    assert deck["process"] == "tt" and deck["vdd"] == 3.3 and deck["temp"] == 27
+    assert spice_number(deck["params"]["iload"]) == 0.05
+    assert spice_number(deck["params"]["esr"]) == 0.01
+
+
+def test_deck_without_title_fails(tmp_path):
+    (tmp_path / "run.sp").write_text("ARMOR-RAIL psrr\n.param iload=10m\n")
+    with pytest.raises(DataError, match="title"):
+        read_deck(tmp_path)
+
+
+def test_corners_of_limits():
+    assert read_corners(CASES / "datasheet_limits.toml") == CORNERS
+
+
+def test_corner_of_folder_prefers_longest():
+    corners = {"slow": "ss", "slow_hot": "ss"}
+    assert corner_of_folder("slow_hot_temp_125", corners) == "slow_hot"
+    assert corner_of_folder("slow_temp_125", corners) == "slow"
+    with pytest.raises(DataError):
+        corner_of_folder("fast_temp_125", corners)
+
+
+# NETLISTS
+
+def test_netlists_extracted_and_schematic():
+    extracted = read_netlists(SIM / "armor_rail.sim.psrr/spec/psrr/tt")
+    assert extracted == {"ar_core": "extracted by Magic", "ar_pass": "schematic"}
+    schematic = SIM / "armor_rail.sim.noise/spec/noise/tt"
+    assert read_netlists(schematic)["ar_core"] == "schematic"
+    with pytest.raises(DataError, match="schematic"):
+        require_extracted_core(schematic)
+
+
+# RUN SELECTION
+
+def test_find_run_by_parameters():
+    heavy = find_run(SIM, CORNERS, "stability", "tt", iload=0.05, esr=0.01)
+    light = find_run(SIM, CORNERS, "stability", "tt", iload=1e-4, esr=0.01)
+    assert heavy.name == "tt_esr_0.01_iload_0.05"
+    assert light.name == "tt_esr_0.01_iload_0.0001"
+    assert find_run(SIM, CORNERS, "stability", "tt", esr=0.3, iload=0.05).name == "tt_esr_0.3_iload_0.05"
+
+
+def test_find_run_by_corner():
+    assert find_run(SIM, CORNERS, "psrr", "tt").name == "tt"
+    assert find_run(SIM, CORNERS, "psrr", "fast").name == "fast"
+
+
+def test_find_run_ambiguous_or_missing_fails():
+    with pytest.raises(DataError, match="2 runs"):
+        find_run(SIM, CORNERS, "stability", "tt", iload=0.05)
+    with pytest.raises(DataError, match="0 runs"):
+        find_run(SIM, CORNERS, "stability", "tt", iload=0.01)
+    with pytest.raises(DataError, match="no run of bench"):
+        find_run(SIM, CORNERS, "iq", "tt")
+    with pytest.raises(DataError, match="no corner"):
+        find_run(SIM, CORNERS, "psrr", "hot")
+
+
+def test_find_run_wrong_process_fails():
+    with pytest.raises(DataError, match="process ss"):
+        find_run(SIM, CORNERS, "dropout", "slow")
+
+
+# CURVES
+
+def test_psrr_known_answer():
+    freq, psrr = psrr_curve(SIM / "armor_rail.sim.psrr/spec/psrr/tt")
+    assert freq == [10.0, 1e3, 1e5]
+    assert psrr == pytest.approx([60.0, 40.0, 20.0], abs=1e-9)
+
+
+def test_psrr_missing_or_zero_fails(tmp_path):
+    with pytest.raises(DataError):
+        psrr_curve(tmp_path)
+    (tmp_path / "psrr.dat").write_text(" 1.0e+01  0.0  0.0\n")
+    with pytest.raises(DataError, match="response"):
+        psrr_curve(tmp_path)
+
+
+def test_load_step_known_answer():
+    time, vout, load = step_curve(SIM / "armor_rail.sim.load_step/spec/load_step/tt_esr_0.01")
+    assert len(time) == len(vout) == len(load) == 7
+    by_time = dict(zip(time, load))
+    assert by_time[1e-5] == pytest.approx(1e-3)
+    assert by_time[2.05e-5] == pytest.approx(25.5e-3)
+    assert by_time[2.1e-5] == pytest.approx(50e-3)
+    assert by_time[1.2e-4] == pytest.approx(50e-3)
+    assert by_time[1.205e-4] == pytest.approx(25.5e-3)
+    assert by_time[3e-4] == pytest.approx(1e-3)
+    assert min(vout) == pytest.approx(2.484)
+
+
+def test_pwl_garbled_fails():
+    with pytest.raises(DataError, match="odd"):
+        pwl_load(["Iload vout 0 pwl(0 1m 20u)"])
+    with pytest.raises(DataError, match="do not rise"):
+        pwl_load(["Iload vout 0 pwl(0 1m 20u 1m 10u 50m)"])
+    with pytest.raises(DataError, match="no Iload"):
+        pwl_load(["Vin vin 0 dc 3.3"])
+
+
+def test_step_missing_data_fails():
+    with pytest.raises(DataError):
+        step_curve(SIM / "armor_rail.sim.psrr/spec/psrr/tt")
+
+
+# PRINTED FIGURES
+
+def test_one_figure():
+    assert one_figure(SIM / "armor_rail.sim.psrr/spec/psrr/tt", "psrr_1k_db") == 40.0
+    with pytest.raises(DataError, match="found 0"):
+        one_figure(SIM / "armor_rail.sim.psrr/spec/psrr/tt", "psrr_100k_db")
+    with pytest.raises(DataError):
+        one_figure(SIM / "armor_rail.sim.psrr/spec/psrr/fast", "psrr_1k_db")
+
+
+def test_garbled_figure_line_fails(tmp_path):
+    (tmp_path / "run.log").write_text("psrr_1k_db = 40\nvout_v = high\n")
+    with pytest.raises(DataError, match="garbled"):
+        one_figure(tmp_path, "psrr_1k_db")
+
+
+# NOISE SPECTRUM
+
+def noise_vectors(switch_channel, keep_parts=True, total_device=True):
+    """Two resistors of 3 and 4 units and one switch with a finite 1/f part of 1 unit, in V/rtHz."""
+    resistors = [3.0, 4.0]
+    channel = math.sqrt(switch_channel) if switch_channel >= 0 else math.nan
+    spectrum_sq = 9.0 + 16.0 + (1.0 if keep_parts else 0.0) + (switch_channel if total_device else 0.0)
+    vectors = {
+        "frequency": [10.0, 100.0],
+        "onoise_spectrum": [math.sqrt(spectrum_sq)] * 2,
+        "onoise.r1": [resistors[0]] * 2,
+        "onoise.r2": [resistors[1]] * 2,
+        "onoise.m.s1": [math.nan] * 2,
+        "onoise.m.s1.1overf": [1.0] * 2,
+        "onoise.m.s1.id": [channel] * 2,
+    }
+    return vectors
+
+
+@pytest.mark.parametrize("vectors, treatment", [
+    (noise_vectors(-0.5), "negative"),
+    (noise_vectors(0.0, keep_parts=False, total_device=False), "dropped"),
+    (noise_vectors(0.0, keep_parts=True, total_device=False), "parts"),
+])
+def test_spectrum_treatment(vectors, treatment):
+    devices = split_devices(vectors)
+    assert spectrum_treatment(vectors, devices, ["m.s1"]) == treatment
+
+
+def test_spectrum_all_finite():
+    vectors = noise_vectors(0.0)
+    vectors["onoise.m.s1"] = [1.0, 1.0]
+    vectors["onoise.m.s1.id"] = [0.0, 0.0]
+    assert spectrum_treatment(vectors, split_devices(vectors), []) == "none"
+
+
+def test_spectrum_unexplained_fails():
+    vectors = noise_vectors(0.0)
+    vectors["onoise_spectrum"] = [10.0, 10.0]
+    with pytest.raises(DataError, match="matches no reading"):
+        spectrum_treatment(vectors, split_devices(vectors), ["m.s1"])

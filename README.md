@@ -50,9 +50,11 @@ Every figure below was printed by the sign-off runs of this revision, `signoff r
 and `signoff run signoff/ar_core.toml` (both in `make check`). The transistor rows simulate the drawn
 ar_core as Magic extracts it (devices and wiring capacitance) together with the schematic ar_pass and its
 estimated gate and drain wiring. signoff's table labels these rows "on the schematic" because ar_pass is
-still a schematic; the run notes that only ar_pass was simulated from its SPICE netlist. Nothing here
-comes from the model. Each value is the worst over the row's corners (tt 3.3 V 27 C, slow ss 2.75 V,
-fast ff 3.6 V, with the temperatures, loads and ESR that the row names).
+still a schematic; the run notes that only ar_pass was simulated from its SPICE netlist. The model row
+compares the real-number model with those transistors, the logic rows come from Icarus and the OpenROAD
+flow, and the trim spread comes from the model alone. Each value is the worst over the row's corners (tt
+3.3 V 27 C, slow ss 2.75 V, fast ff 3.6 V, with the temperatures, loads and ESR that the row names).
+The datasheet, doc/datasheet.md, gives every row with its least, typical and greatest value.
 
 | figure | limit | worst value | where | netlist | run |
 |---|---|---|---|---|---|
@@ -75,8 +77,15 @@ fast ff 3.6 V, with the temperatures, loads and ESR that the row names).
 | enable inrush, peak VIN current into 1 uF | no row | 0.28 to 0.83 A | fast, -40 C worst | extracted core | enable_start |
 | VOUT set by the drawn divider at code 16, ar_core alone | 2.45 to 2.55 V | 2.4983 V | slow | extracted core | core_ratio (ar_core.toml) |
 | drawn area of ar_core | none | 98,035 um2 | | layout | ar_core.area_um2 (ar_core.toml) |
-| real-number model against the transistors | at most 3 mV | not built yet | | | model |
-| trim solver bench, reset test and flow | 0 failures, 0 unknowns, no negative slack | not built yet | | | trim_logic, trim_reset, trim_flow |
+| real-number model against the transistors, 32 codes at 1 mA | at most 3 mV | 0.0491 mV (tt 0.0325, slow 0.0349) | fast | model against extracted core | model |
+| VOUT after the tester task trims the die through d_cosim, 10 mismatch samples (own row) | 2.485 to 2.515 V | 2.4962 to 2.5033 V | tt | extracted core, tester in Icarus | trim_cosim |
+| failed checks of the trim solver's bench around the model | 0 | 0 of 20 checks | | RTL and model | trim_logic |
+| unknown solver outputs after reset | 0 | 0 | | RTL | trim_reset |
+| worst setup slack of the routed solver, 5 % derate, 100 ns clock | at least 0 ns | 41.65 ns | slow | routed sky130hd | trim_flow |
+| worst hold slack of the routed solver, 5 % derate | at least 0 ns | 0.204 ns | fast | routed sky130hd | trim_flow |
+| routing, antenna and electrical violations of the routed solver | 0 | 0 | | routed sky130hd | trim_flow |
+| cell area of the routed solver (no row) | none | 22,261 um2 | | routed sky130hd | trim_flow |
+| VOUT after trim on the model, 500 offset draws a corner (no row) | none | sigma 2.24 to 2.33 mV, worst +4.2 mV (tt) | | model | make trim-spread |
 
 The drawn core passes signoff's drc (KLayout and Magic), lvs and pex. Its layout costs some phase margin
 at 50 mA and little else. The rows that the specification binds on the extracted core, at their worst
@@ -115,6 +124,17 @@ or ar_pass from ip/ and stay on the schematic):
 
     signoff sim signoff/armor_rail.toml amp_ac --corner slow
 
+The tester task on the model over 500 seeded offset draws at each corner (in `make check` too), the datasheet's
+curves, and the datasheet itself from the last `make signoff` and the trim spread:
+
+    make trim-spread
+    make plots
+    make datasheet
+
+The model's parameters at each corner, from the model bench's block measurements (model/params/, committed):
+
+    make model-params
+
 The crossings of the ranges (slow and cold at 3.6 V, fast and hot at 2.75 V, transistors against
 passives), run outside CI and recorded in doc/design_notes.rst:
 
@@ -122,21 +142,29 @@ passives), run outside CI and recorded in doc/design_notes.rst:
 
 ## Tools
 
-The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice,
-the SKY130 kit under PDK_ROOT, Magic and Netgen (which signoff calls for lvs and extraction), KLayout's
-Python module in the interpreter that PYTHON_EXE names (it draws the core), Python 3 and GNU make;
-`make check` installs pytest from PyPI into build/venv. `signoff run` ends with one verdict line, and only
-SIGNOFF PASS is signed off. signoff/ar_core.toml ends SIGNOFF PASS. signoff/armor_rail.toml ends SIGNOFF
-OPEN: everything that fails is on the pending list, signoff/pending, which CI prints.
+The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice
+(with XSPICE and d_cosim), the SKY130 kit under PDK_ROOT, Magic and Netgen (which signoff calls for lvs and
+extraction), KLayout's Python module in the interpreter that PYTHON_EXE names (it draws the core), Icarus
+Verilog (iverilog, vvp), Yosys, OpenROAD and the OpenROAD flow scripts under FLOW_HOME (the trim solver's
+flow), Python 3 and GNU make. `make check` installs pytest and matplotlib from PyPI into build/venv.
+`signoff run` ends with one verdict line, and only SIGNOFF PASS is signed off. Both signoff/ar_core.toml
+and signoff/armor_rail.toml end SIGNOFF PASS. The pending list, signoff/pending, which CI prints, holds
+only items that no row of the specification judges: budgets of the plan that the first cut missed, and a
+trap in the kit.
 
 | folder | contents |
 |---|---|
 | ip/ | one SPICE subcircuit a block |
 | layout/ | the script that draws ar_core, and the one that renders its picture |
 | benches/ | the sign-off benches, plain ngspice decks |
-| benches/block/ | block benches, [[bench]] entries that no row reads yet |
-| scripts/ | the trim bench, the loop-gain and noise measurements |
+| benches/block/ | block benches, [[bench]] entries that no row reads, run one at a time with signoff sim |
+| benches/logic/ | Icarus testbenches of the trim solver |
+| model/ | the real-number model, its agreement testbench and its parameters at each corner (generated) |
+| rtl/ | the trim solver of the production tester, synthesisable |
+| tester/ | the tester task, its harness on the model and its d_cosim top |
+| flow/ | the trim solver's OpenROAD flow configuration |
+| scripts/ | the command benches (trim, model, trim logic, reset test, flow), the loop-gain and noise measurements, the trim spread, the plots and the datasheet generator |
 | signoff/ | the configurations, the locked limits and the pending list |
 | characterisation/ | the configuration of the crossings |
-| tests/ | tests of the measurement code; tests/cases holds their decks, tests/faults the planted faults |
-| doc/ | design review, design notes and the layout picture |
+| tests/ | tests of the measurement code; tests/cases holds their inputs, tests/faults the planted faults |
+| doc/ | datasheet (generated), design review, design notes, the curves and the layout picture |
