@@ -11,11 +11,11 @@ from pathlib import Path
 
 from plots import corner_of_folder, netlist_words, read_corners, read_deck, read_figures, read_netlists
 from spicedata import DataError
+from trim_spread import COLUMNS as SPREAD_COLUMNS
 
 TYPICAL = "tt"
 TABLE_COLUMNS = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 VALUES_COLUMNS = ["row", "where", "value", "unit", "netlist"]
-SPREAD_COLUMNS = ["corner", "draws", "mean_mv", "sigma_mv", "worst_mv"]
 PINS = [
     ("VIN", "supply", "2.75 to 3.6 V", "Supply, source and body of the pass device"),
     ("VOUT", "output", "2.500 V, 0.1 to 50 mA",
@@ -102,22 +102,29 @@ def read_table(path):
     return table
 
 
-def read_values(path):
-    """{row: [(where, value, unit, netlist)]} from signoff's spec/values.csv."""
+def read_csv(path, columns, missing=""):
+    """(line number, fields) of a CSV file under the given header, each row with exactly its fields."""
     try:
         with open(path, newline="") as handle:
             rows = list(csv.reader(handle))
     except OSError as err:
-        raise DataError(f"cannot read {path}: {err}") from err
-    if not rows or rows[0] != VALUES_COLUMNS:
-        raise DataError(f"{path}: header is not {','.join(VALUES_COLUMNS)}")
-    values = {}
+        raise DataError(f"cannot read {path} ({err.strerror}){missing}") from err
+    if not rows or [field.strip() for field in rows[0]] != columns:
+        raise DataError(f"{path}: header is not {','.join(columns)}")
+    found = []
     for number, row in enumerate(rows[1:], 2):
         if not row:
             continue
-        if len(row) != len(VALUES_COLUMNS):
-            raise DataError(f"{path}:{number}: {len(row)} fields, expected {len(VALUES_COLUMNS)}")
-        name, where, text, unit, netlist = (field.strip() for field in row)
+        if len(row) != len(columns):
+            raise DataError(f"{path}:{number}: {len(row)} fields, expected {len(columns)}")
+        found.append((number, [field.strip() for field in row]))
+    return found
+
+
+def read_values(path):
+    """{row: [(where, value, unit, netlist)]} from signoff's spec/values.csv."""
+    values = {}
+    for number, (name, where, text, unit, netlist) in read_csv(path, VALUES_COLUMNS):
         value = number_or_none(text, f"{path}:{number}")
         if not name or not where or value is None:
             raise DataError(f"{path}:{number}: row, where and value must all be given")
@@ -146,21 +153,9 @@ def read_pending(path):
 
 def read_spread(path):
     """[{corner, draws, mean_mv, sigma_mv, worst_mv}] from the tester task's summary.csv."""
-    try:
-        with open(path, newline="") as handle:
-            rows = list(csv.reader(handle))
-    except OSError as err:
-        raise DataError(f"cannot read {path} ({err.strerror}): the tester task's spread run has not "
-                        "written it") from err
-    if not rows or [field.strip() for field in rows[0]] != SPREAD_COLUMNS:
-        raise DataError(f"{path}: header is not {','.join(SPREAD_COLUMNS)}")
     spread = []
-    for number, row in enumerate(rows[1:], 2):
-        if not row:
-            continue
-        if len(row) != len(SPREAD_COLUMNS):
-            raise DataError(f"{path}:{number}: {len(row)} fields, expected {len(SPREAD_COLUMNS)}")
-        corner = row[0].strip()
+    for number, row in read_csv(path, SPREAD_COLUMNS, ": the tester task's spread run has not written it"):
+        corner = row[0]
         numbers = [number_or_none(field, f"{path}:{number}") for field in row[1:]]
         if not corner or None in numbers:
             raise DataError(f"{path}:{number}: every field must be given")
