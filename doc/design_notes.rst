@@ -89,9 +89,10 @@ open segment's weight and each closed switch's on-resistance, all measured by th
 corner. Each closed switch is about 1 % of its segment at tt (3.8 to 62 ohm against 380 ohm to 6.1
 kohm), and leaving them out puts the model 1.3 mV above the transistors at code 16 and 3.0 mV above at
 code 31 (computed from the tt parameters), which would use the whole 3 mV limit. With the switches in
-R2, the model bench reads 0.0325 mV at tt, 0.0349 mV at slow and 0.0491 mV at fast over the 32 codes
-at 1 mA (limit 3 mV). The planted fault swapped_segments crosses the gates of two segments' switches
-in ar_divider and gives about 200 mV.
+R2, the model bench in `signoff run` reads 0.0325 mV at tt, 0.0349 mV at slow and 0.0491 mV at fast
+over the 32 codes at 1 mA (limit 3 mV), the model against the extracted ar_core with the schematic
+ar_pass. The planted fault swapped_segments crosses the gates of two segments' switches
+in ar_divider and gave 200.3 mV in a run of the model bench on a patched copy.
 
 - The noise density came from a .noise run whose raw file ngspice wrote in binary, which the reader of
   ASCII raw files refused. The bench sets filetype=ascii before the noise analysis.
@@ -103,7 +104,8 @@ Trim solver and tester task
 ---------------------------
 
 - The first solver, a datapath of several wide multipliers, synthesised to 3,374 cells and took 6 min
-  7 s through the flow, most of it in routing. It now has one D(x) unit and chains its products
+  7 s through the flow, most of it in routing (trim_flow under `signoff sim`, as are the flow figures
+  below). It now has one D(x) unit and chains its products
   through one 64-bit adder, in about 102 cycles a solve, and synthesises to about 2,030 cells. The
   flow's Kogge-Stone carry map is replaced by Yosys's own carry chains (SYNTH_OPERATIONS_ARGS = -booth,
   since the variable can't be empty), and the floorplan is sparser (30 % utilisation, density 0.45),
