@@ -42,14 +42,15 @@ aflags [d_finished d_verdict] [finished verdict] flag
 .control
 set num_threads=1
 save v(vout) v(vin) v(x1.pg) v(x1.xcore.iba) v(x1.fb) v(vref) v(t0) v(t1) v(t2) v(t3) v(t4) v(vdac) v(finished) v(verdict)
-* The task returns near 1.1 ms: six settles of 150 us, six readings of 18 us and the solve.
-tran 2u 1.2m
+* The task returns by 1.43 ms: six settles of 80 us and 9 us for each code stepped, the first as 31 codes,
+* six readings of 18 us and the solve.
+tran 2u 1.5m
 
 * TASK FINISHED
-* The figures are averaged from 2 to 12 us after the task returns, so it must return by 1.186 ms.
-meas tran returned find v(finished) at=1.186m
+* The figures are averaged from 2 to 12 us after the task returns, so it must return by 1.486 ms.
+meas tran returned find v(finished) at=1.486m
 if returned < 0.5
-  echo "Error: the tester task had not returned by 1.186 ms"
+  echo "Error: the tester task had not returned by 1.486 ms"
 else
   meas tran tdone when v(finished)=0.5 rise=1
   let tfrom = tdone + 2e-6

@@ -124,6 +124,15 @@ Trim solver and tester task
   15 mV before trim, so a tester that left the die at code 16 would have passed. The deck now prints
   vout_v only when the task passed as well as the operating-point guard, and the planted fault
   solver_sign_cosim reruns the row with the solver's sign error.
+- The tester's verify window was the whole +/-15 mV at 27 C. It is now -9.5 to +7.0 mV, the limit less
+  the drift of trimmed VOUT over supply and temperature and less 3.3 mV for the meter either way. An end
+  code without a neighbour, which the solver gives for a die past either end of the range, is rejected.
+- A fixed settle of 150 us covered a fall of 12 codes only, so a solved code below about 9 would be read
+  unsettled, because VOUT falls at about 1 mV/us once the pass turns off. The settle is now 80 us plus 9
+  us for each code stepped, and the first code of a die counts as a step across the whole range. With 40
+  us plus 9 us a code the ten mismatch samples at tt read the same as with 150 us, and with 40 us alone
+  the fall from code 16 to 8 read 13 mV high. The model never slews, so its harness needs only 20 us plus
+  0.5 us a code, and the Icarus stand-in of the d_cosim die falls at 1 mV/us to catch the slow fall.
 
 Simulator traps
 ---------------

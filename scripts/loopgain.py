@@ -1,11 +1,3 @@
-"""Loop gain from Tian's two injections, and its phase margin, crossover and gain margin.
-
-The deck writes one wrdata file with columns
-  f re(tv) im(tv) f re(ti) im(ti)
-where tv = -v(FB)/v(FBA) under voltage injection and ti = i(probe)/(1 - i(probe)) under current
-injection into FBA. The loop gain is T = (tv ti - 1) / (tv + ti + 2).
-"""
-
 import cmath
 import math
 import os
@@ -14,6 +6,8 @@ import sys
 from spicedata import DataError, read_columns
 
 
+# Tian's combination holds only with the deck's signs: tv = -v(FB)/v(FBA) under voltage injection and
+# ti = i(probe)/(1 - i(probe)) under current injection into FBA.
 def loop_gain(tv, ti):
     return (tv * ti - 1.0) / (tv + ti + 2.0)
 

@@ -1,5 +1,3 @@
-"""One interactive ngspice run, driven command by command, so a search keeps its mismatch draw."""
-
 import os
 import subprocess
 
@@ -20,6 +18,7 @@ def command_setting():
         raise SpiceError(f"sign-off environment incomplete: {err}") from None
 
 
+# One ngspice process driven command by command, so that a search keeps its mismatch draw.
 class Session:
     def __init__(self, deck, folder, log_name="ngspice.log", timeout=600):
         self.timeout = timeout

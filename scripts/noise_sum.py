@@ -1,14 +1,3 @@
-"""Output noise as the sum of each device's contribution, 10 Hz to 100 kHz.
-
-A fully-on nfet_g5v0d10v5 gives negative or NaN channel thermal noise in .noise. Such a device's
-channel term is replaced by 4kT g |Z|^2, where a unit AC current injected between two nets of the deck
-gives both the transfer impedance Z to VOUT and, from the voltage across the injection, the local
-conductance g. The deck names each injection and its data file. The device is matched to the
-injection whose two nets are its drain and source, as ngspice's expanded listing in the run log gives
-them, so the deck names no device and the match holds on a renumbered extracted netlist. Any other
-non-finite or negative term fails the run.
-"""
-
 import math
 import os
 import re
@@ -109,6 +98,8 @@ def channel_nets(listing, device):
     return fields[0], fields[2]
 
 
+# Devices are matched by their drain and source nets in ngspice's expanded listing, never by name, so the
+# match holds on a renumbered extracted netlist.
 def match_devices(devices, candidates, listing):
     """{injection source: [devices]}: each device goes to the one injection across its channel."""
     nets = {source: frozenset(injection_nets(listing, source)) for source, _ in candidates}
@@ -155,6 +146,9 @@ def total_noise(vectors, candidates, listing, folder, temp_c):
         raise DataError("noise plot lists no device")
 
     # NON-FINITE DEVICES TO INJECTIONS
+    # A fully-on nfet_g5v0d10v5 gives negative or NaN channel thermal noise in .noise. Its channel term is
+    # replaced by 4kT g |Z|^2 from a unit AC current injected across its drain and source, and any other
+    # term that is not finite and positive fails the run.
     bad = sorted(device for device, (total, _) in devices.items() if not is_good(vectors[total]))
     for device in bad:
         total, parts = devices[device]

@@ -1,5 +1,3 @@
-"""Readers for the text files that ngspice writes (wrdata columns, ASCII raw files)."""
-
 import math
 
 

@@ -1,16 +1,11 @@
-"""Trim arithmetic: the code that brings VOUT to its target, solved on the divider's ratio.
-
-VOUT(code) = Vr (1 + R1/R2(code)), and R2 falls by one trim unit for each code step, so
-y = R2/R1 is linear in the code. The ratio at code 16 is taken at its design value 8/17; the slope
-comes from the measurements at codes 8 and 24, so the reference and any offset drop out.
-"""
-
 import math
 
 CODES = 32
 MID = 16
 LOW = 8
 HIGH = 24
+# R2 falls by one trim unit a code, so R2/R1 is linear in the code. It is taken at the design's 8/17 at
+# code 16 and its slope comes from codes 8 and 24, so the reference and any offset drop out.
 RATIO_MID = 8.0 / 17.0
 REACH_TOLERANCE = 1e-9
 

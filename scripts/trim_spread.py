@@ -15,7 +15,8 @@ from trim_solve import TrimError, first_code
 ROOT = Path(__file__).resolve().parent.parent
 PARAMS = ROOT / "model" / "params"
 HARNESS = ROOT / "tester" / "model_die.sv"
-SOURCES = [HARNESS, ROOT / "tester" / "trim_tester.sv", ROOT / "model" / "ar_model.sv"]
+TESTER = ROOT / "tester" / "trim_tester.sv"
+MODEL = ROOT / "model" / "ar_model.sv"
 RTL = ROOT / "rtl" / "trim_solver.sv"
 
 CORNERS = ("tt", "slow", "fast")
@@ -33,6 +34,7 @@ OFFSET_SIGMA_V = 0.110 / 3.0 / GAIN_MID
 READING_STEPS = ("mid", "low", "high")
 STEP_CODES = {"mid": 16, "low": 8, "high": 24}
 COLUMNS = ["corner", "draws", "mean_mv", "sigma_mv", "worst_mv"]
+REJECT_WORDS = {"beyond_range": "beyond the trim range", "window": "outside the verify window"}
 DRAW_COLUMNS = ["die", "offset_uv", "pretrim_mv", "solved_code", "python_code", "code", "residual_mv", "pass"]
 
 
@@ -47,6 +49,7 @@ class Die:
     offset_uv: int
     readings: dict = field(default_factory=dict)     # step: (code, counts), None where the meter failed
     solve: tuple = None                               # (code, neighbour, neighbour_valid, error)
+    reject: tuple = None                              # (code, reason)
     result: tuple = None                              # (code, counts, pass)
 
 
@@ -55,6 +58,7 @@ READING_LINE = re.compile(r"trim (mid|low|high|solved|neighbour|verify) code=(\d
 NO_READING_LINE = re.compile(r"trim (mid|low|high|solved|neighbour|verify) code=(\d+) fault=no_reading cycles=\d+")
 SOLVE_LINE = re.compile(r"trim solve code=(\d+) neighbour=(\d+) neighbour_valid=([01]) error=([01])")
 NO_SOLVE_LINE = re.compile(r"trim solve fault=no_done cycles=\d+")
+REJECT_LINE = re.compile(r"trim reject code=(\d+) reason=(beyond_range|window)")
 RESULT_LINE = re.compile(r"trim result code=(\d+) vout=(\d+) pass=([01])")
 TRAILER_LINE = re.compile(r"harness dies=(\d+)")
 
@@ -90,6 +94,8 @@ def parse_log(text):
             die.solve = tuple(int(value) for value in match.groups())
         elif NO_SOLVE_LINE.fullmatch(line):
             die.solve = None
+        elif match := REJECT_LINE.fullmatch(line):
+            die.reject = (int(match[1]), match[2])
         elif match := RESULT_LINE.fullmatch(line):
             die.result = tuple(int(value) for value in match.groups())
         else:
@@ -127,8 +133,11 @@ def die_problems(die):
     """What is wrong with one die's trim, as sentences; empty for a good die."""
     problems = []
     if die.result[2] != 1:
-        problems.append(f"die {die.number} (offset {die.offset_uv} uV) failed its trim: code {die.result[0]}, "
+        reason = f" ({REJECT_WORDS[die.reject[1]]})" if die.reject else ""
+        problems.append(f"die {die.number} (offset {die.offset_uv} uV) failed its trim{reason}: code {die.result[0]}, "
                         f"VOUT {die.result[1] * COUNT_MV / 1e3:.4f} V")
+    elif die.reject:
+        problems.append(f"die {die.number} passed although the task rejected code {die.reject[0]}")
     if die.solve is None:
         problems.append(f"die {die.number} has no solved code")
     elif die.solve[3] != 0:
@@ -166,10 +175,10 @@ def draw_offsets(count=DRAWS, seed=SEED, sigma=OFFSET_SIGMA_V):
     return [round(generator.gauss(0.0, sigma) * 1e6) for _ in range(count)]
 
 
-def simulate(corner, offsets, folder, rtl=RTL, top="model_die", extra_sources=()):
+def simulate(corner, offsets, folder, rtl=RTL, harness=HARNESS):
     """Run the trim task on the model of one corner over the given offsets; give the harness's output."""
     params = PARAMS / f"{corner}.svh"
-    sources = [*SOURCES, Path(rtl), *map(Path, extra_sources)]
+    sources = [Path(harness), TESTER, MODEL, Path(rtl)]
     icarus.check_inputs([params, *sources], SpreadError)
     if not offsets:
         raise SpreadError("no offsets to run")
@@ -177,7 +186,7 @@ def simulate(corner, offsets, folder, rtl=RTL, top="model_die", extra_sources=()
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "offsets.txt").write_text("".join(f"{offset}\n" for offset in offsets))
-    icarus.run(["iverilog", "-g2012", "-s", top, f'-DPARAMS_FILE="{params}"', "-o", "model_die.vvp",
+    icarus.run(["iverilog", "-g2012", "-s", "model_die", f'-DPARAMS_FILE="{params}"', "-o", "model_die.vvp",
                 *map(str, sources)], folder, SpreadError)
     return icarus.run(["vvp", "-n", "model_die.vvp", "+offsets=offsets.txt"], folder, SpreadError,
                       log=folder / "run.log")

@@ -2,11 +2,12 @@
 
 `timescale 1ns / 1ns
 
-// Once the pass device turns off, VOUT falls at about 1 mV/us (1 mA into 1 uF). A settle of 150 us covers a
-// fall of 12 codes, from code 24 to a solved code of 12, and the loop's recovery after it.
+// Once the pass device turns off, VOUT falls at about 1 mV/us (1 mA into 1 uF), 8 us for each code of about
+// 8 mV. The settle allows 9 us a code for that fall and SETTLE_CYCLES for the loop's recovery after it.
 module cosim_top #(
   parameter int CLOCK_NS = 1000,
-  parameter int SETTLE_CYCLES = 150
+  parameter int SETTLE_CYCLES = 80,
+  parameter int SETTLE_CYCLES_PER_CODE = 9
 ) (
   input  logic        comp,       // VOUT above the meter's DAC
   output logic [4:0]  trim,       // TRIM pin drive
@@ -26,7 +27,7 @@ module cosim_top #(
   logic [15:0] measure_value;
   logic [4:0]  tester_trim;
 
-  trim_tester #(.SETTLE_CYCLES(SETTLE_CYCLES)) tester (
+  trim_tester #(.SETTLE_CYCLES(SETTLE_CYCLES), .SETTLE_CYCLES_PER_CODE(SETTLE_CYCLES_PER_CODE)) tester (
     .clk, .rst_n, .trim(tester_trim), .measure_req, .measure_ack, .measure_value
   );
 

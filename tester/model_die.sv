@@ -6,7 +6,11 @@
 // TESTER AND VOLTMETER
 module model_tester #(
   parameter int    CLOCK_NS = 100,
-  parameter int    SETTLE_CYCLES = 500,    // 50 us; a 250 mV step settles to 10 uV in 27 us at a 60 kHz pole
+  // The model settles exponentially at its loop pole and never slews, so its settle grows with the log of the
+  // step. At the slowest pole, 60 kHz at slow, one code (8 mV) settles to 10 uV in 18 us and the whole range
+  // (250 mV) in 27 us. 20 us and 0.5 us a code give 20.5 and 35.5 us.
+  parameter int    SETTLE_CYCLES = 200,
+  parameter int    SETTLE_CYCLES_PER_CODE = 5,
   parameter int    AVERAGE_SAMPLES = 500,  // 10 us of VOUT
   parameter real   SAMPLE_NS = 20.0
 ) (
@@ -26,7 +30,7 @@ module model_tester #(
   logic        measure_ack = 1'b0;
   logic [15:0] measure_value = '0;
 
-  trim_tester #(.SETTLE_CYCLES(SETTLE_CYCLES)) tester (
+  trim_tester #(.SETTLE_CYCLES(SETTLE_CYCLES), .SETTLE_CYCLES_PER_CODE(SETTLE_CYCLES_PER_CODE)) tester (
     .clk, .rst_n, .trim, .measure_req, .measure_ack, .measure_value
   );
 

@@ -3,9 +3,9 @@
 `timescale 1ns / 1ns
 
 module trim_tester #(
-  parameter int SETTLE_CYCLES = 200,
-  parameter logic [15:0] TARGET = 16'd25000,
-  parameter logic [15:0] WINDOW = 16'd150
+  parameter int SETTLE_CYCLES = 200,          // after every code
+  parameter int SETTLE_CYCLES_PER_CODE = 0,   // and for each code between the last code and the new one
+  parameter logic [15:0] TARGET = 16'd25000
 ) (
   input  logic        clk, rst_n,
   output logic [4:0]  trim,           // code applied to the die's TRIM pins
@@ -17,8 +17,22 @@ module trim_tester #(
   localparam logic [4:0] CODE_MID = 5'd16;
   localparam logic [4:0] CODE_LOW = 5'd8;
   localparam logic [4:0] CODE_HIGH = 5'd24;
+  localparam logic [4:0] CODE_LAST = 5'd31;
   localparam int SOLVE_LIMIT = 4096;    // cycles
   localparam int ACK_LIMIT = 100000;    // cycles
+
+  // VERIFY WINDOW
+  // Counts of 100 uV. Trimmed VOUT must stay within 2.500 V +/-15 mV over supply and temperature, and it
+  // moves by -2.2 to +4.7 mV from its 27 C value over them (trim at eight crossings, Design review of the
+  // architecture, "Review of the built macro"). We also allow 3.3 mV either way for the meter. The window
+  // at 27 C is therefore 15 - 4.7 - 3.3 = +7.0 mV above the target and -15 + 2.2 + 3.3 = -9.5 mV below
+  // it, a guard of 8.0 mV at the top and 5.5 mV at the bottom.
+  localparam int LIMIT = 150;
+  localparam int DRIFT_DOWN = 22;
+  localparam int DRIFT_UP = 47;
+  localparam int METER_ERROR = 33;
+  localparam logic [15:0] WINDOW_HIGH = TARGET + LIMIT - DRIFT_UP - METER_ERROR;
+  localparam logic [15:0] WINDOW_LOW = TARGET - LIMIT + DRIFT_DOWN + METER_ERROR;
 
   // SOLVER
   logic        solve_start;
@@ -45,9 +59,14 @@ module trim_tester #(
   end
 
   // STEPS
-  task automatic apply(input logic [4:0] code);
+  // The die's VOUT is unknown when its task starts, so its first code waits as for a step across the whole
+  // range.
+  task automatic apply(input logic [4:0] code, input logic first);
+    int codes;
+
+    codes = first ? int'(CODE_LAST) : (code > trim ? code - trim : trim - code);
     trim <= code;
-    repeat (SETTLE_CYCLES) @(posedge clk);
+    repeat (SETTLE_CYCLES + SETTLE_CYCLES_PER_CODE * codes) @(posedge clk);
   endtask
 
   // Four-phase handshake: req rises, the harness answers with ack and the value, req falls, ack falls.
@@ -73,6 +92,10 @@ module trim_tester #(
     return reading > TARGET ? reading - TARGET : TARGET - reading;
   endfunction
 
+  function automatic logic in_window(input logic [15:0] reading);
+    return reading >= WINDOW_LOW && reading <= WINDOW_HIGH;
+  endfunction
+
   // TRIM TASK
   task automatic trim_die(output logic [4:0] final_code, output logic [15:0] final_vout, output logic pass);
     run_steps(final_code, final_vout, pass);
@@ -90,23 +113,23 @@ module trim_tester #(
     final_vout = '0;
     pass = 1'b0;
 
-    // codes 16, 8 and 24
-    apply(CODE_MID);
+    // CODES 16, 8 AND 24
+    apply(CODE_MID, 1'b1);
     measure("mid", reading, ok);
     if (!ok) return;
     v_mid <= reading;
 
-    apply(CODE_LOW);
+    apply(CODE_LOW, 1'b0);
     measure("low", reading, ok);
     if (!ok) return;
     v_low <= reading;
 
-    apply(CODE_HIGH);
+    apply(CODE_HIGH, 1'b0);
     measure("high", reading, ok);
     if (!ok) return;
     v_high <= reading;
 
-    // solve
+    // SOLVE
     @(posedge clk);
     solve_start <= 1'b1;
     @(posedge clk);
@@ -129,26 +152,39 @@ module trim_tester #(
       return;
     end
 
-    // solved code and its neighbour
+    // SOLVED CODE AND ITS NEIGHBOUR
     kept = solved_code;
-    apply(solved_code);
+    apply(solved_code, 1'b0);
     measure("solved", solved_reading, ok);
     if (!ok) return;
+
+    // BEYOND THE RANGE
+    // The solver clamps a code past either end to 0 or 31 and names no neighbour. Every end code without a
+    // neighbour is rejected, which also takes in the last half code inside each end, where the target lies
+    // beyond the end code's VOUT.
+    if ((solved_code == 5'd0 || solved_code == CODE_LAST) && !neighbour_valid) begin
+      $display("trim reject code=%0d reason=beyond_range", solved_code);
+      final_code = solved_code;
+      final_vout = solved_reading;
+      return;
+    end
+
     if (neighbour_valid) begin
-      apply(neighbour_code);
+      apply(neighbour_code, 1'b0);
       measure("neighbour", neighbour_reading, ok);
       if (!ok) return;
       if (distance(neighbour_reading) < distance(solved_reading))
         kept = neighbour_code;
     end
 
-    // verify
-    apply(kept);
+    // VERIFY
+    apply(kept, 1'b0);
     measure("verify", reading, ok);
     if (!ok) return;
     final_code = kept;
     final_vout = reading;
-    pass = distance(reading) <= WINDOW;
+    pass = in_window(reading);
+    if (!pass) $display("trim reject code=%0d reason=window", kept);
   endtask
 
 endmodule

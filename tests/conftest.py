@@ -7,6 +7,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
+FAULTS = ROOT / "tests" / "faults"
 CONFIG = "tests/cases.toml"
 sys.path.insert(0, str(ROOT / "scripts"))
 
@@ -31,3 +32,16 @@ def spice():
         return folders[0], output
 
     return run
+
+
+def patched_copy(patch, folder, path):
+    """A copy of one product file under folder, with a deliberate test bug applied by patch -p1."""
+    assert patch.is_file(), f"{patch} is missing, so its fault cannot be tried"
+    copy = Path(folder) / path
+    copy.parent.mkdir(parents=True, exist_ok=True)
+    shutil.copy(ROOT / path, copy)
+    applied = subprocess.run(["patch", "-p1", "--batch", "-s", "-d", str(folder), "-i", str(patch)],
+                             capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    assert applied.returncode == 0, applied.stdout + applied.stderr
+    assert copy.read_text() != (ROOT / path).read_text(), f"{patch} left {path} unchanged"
+    return copy

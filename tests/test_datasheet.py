@@ -3,10 +3,10 @@ import shutil
 
 import pytest
 
-from conftest import CASES
+from conftest import CASES, ROOT
 from datasheet import (DataError, bench_netlist, changed_inputs, limit_words, logic_benches, main,
-                       pending_reason, read_pending, read_spread, read_table, read_values, row_status, summarize,
-                       typical_words)
+                       pending_reason, read_pending, read_pins, read_spread, read_table, read_values, row_status,
+                       subckt_ports, summarize, typical_words)
 
 RUN = CASES / "datasheet_run" / "armor_rail"
 CORE_RUN = CASES / "datasheet_run" / "ar_core"
@@ -40,15 +40,19 @@ def test_values_known_answer():
     assert values["light_load_vout"][0] == ("tt temp=-40", 2.501, "V", "schematic")
 
 
-@pytest.mark.parametrize("name, message", [
-    ("datasheet_values_garbled.csv", "not a number"),
-    ("datasheet_values_short.csv", "4 fields"),
-    ("datasheet_values_header.csv", "header"),
-    ("datasheet_missing.csv", "cannot read"),
+@pytest.mark.parametrize("reader, name, message", [
+    (read_values, "datasheet_values_garbled.csv", "not a number"),
+    (read_values, "datasheet_values_short.csv", "4 fields"),
+    (read_values, "datasheet_values_header.csv", "header"),
+    (read_values, "datasheet_missing.csv", "cannot read"),
+    (read_pins, "datasheet_pins_garbled.toml", "pin 3 needs"),
+    (read_pins, "datasheet_pins_twice.toml", "one pin twice"),
+    (read_pins, "datasheet_pins_missing.toml", "cannot read"),
+    (read_pins, "datasheet_values_garbled.csv", "cannot read"),
 ])
-def test_values_bad_input_fails(name, message):
+def test_bad_input_fails(reader, name, message):
     with pytest.raises(DataError, match=message):
-        read_values(CASES / name)
+        reader(CASES / name)
 
 
 # MIN, TYP AND MAX
@@ -146,13 +150,28 @@ def test_changed_inputs():
         "tests/cases/datasheet_gone.toml"]
 
 
+# PINS
+
+def test_pins_known_answer():
+    paragraph, pins = read_pins(CASES / "datasheet_pins.toml")
+    assert paragraph == "Case paragraph on the pins, over two lines."
+    assert len(pins) == 10
+    assert pins[1] == ("VOUT", "output", "2.5 V", "Case output")
+
+
+def test_pin_file_names_the_macro_ports():
+    _, pins = read_pins(ROOT / "doc" / "datasheet_pins.toml")
+    assert [pin[0] for pin in pins] == subckt_ports(ROOT / "ip" / "armor_rail.spice", "armor_rail")
+
+
 # WHOLE DATASHEET
 
 def arguments(tmp_path, **changes):
     options = {
         "--run": RUN, "--core-run": CORE_RUN, "--limits": CASES / "datasheet_limits.toml",
         "--config": CASES / "datasheet_config.toml", "--pending": CASES / "datasheet_pending",
-        "--macro": CASES / "datasheet_macro.spice", "--spread": CASES / "datasheet_summary.csv",
+        "--macro": CASES / "datasheet_macro.spice", "--pins": CASES / "datasheet_pins.toml",
+        "--spread": CASES / "datasheet_summary.csv",
         "--doc": tmp_path, "--out": tmp_path / "datasheet.md",
     }
     options.update(changes)
@@ -188,6 +207,10 @@ def test_datasheet_known_answer(tmp_path):
     light = row_line(text, "light_load_vout")
     assert light[3:6] == ["2.499", "2.501 to 2.514", "2.52"]
 
+    pins = text[text.index("## Pins"):text.index("## Electrical characteristics")]
+    assert "\nCase paragraph on the pins, over two lines.\n" in pins
+    assert pins.index("| VIN | supply | 3.3 V | Case supply |") < pins.index(
+        "| TRIM4 | input | VIN or GND | Case pin TRIM4 |")
     assert "| tt, 3.3 V, -40 C | 0.66 |" in text
     assert "| tt, 3.6 V, 125 C | 0.0039 | 0.0014 |" in text
     assert "| slow | 500 | -0.3 | 2.4 | -7.9 |" in text
@@ -212,6 +235,8 @@ def test_datasheet_says_spread_is_missing(tmp_path):
 
 @pytest.mark.parametrize("flag, name", [
     ("--macro", "datasheet_macro_swapped.spice"),
+    ("--pins", "datasheet_pins_garbled.toml"),
+    ("--pins", "datasheet_pins_missing.toml"),
     ("--pending", "datasheet_pending_garbled"),
     ("--spread", "datasheet_summary_garbled.csv"),
 ])

@@ -49,7 +49,42 @@ def test_meter_rounds_to_nearest_100uv(tmp_path, offset, mid, low, high):
 def test_die_trimmed_towards_target(tmp_path, offset, code, vout):
     steps = run_die(tmp_path, f"+offset={offset}")
     assert steps["result"] == {"code": str(code), "vout": str(vout), "pass": "1"}
-    assert steps["finished"] == {"code": str(code), "verdict": "1"}
+    assert steps["finished"]["code"] == str(code)
+    assert steps["finished"]["verdict"] == "1"
+
+
+# SETTLE AND WINDOW
+def test_far_code_read_settled(tmp_path):
+    steps = run_die(tmp_path, "+offset=10400")
+    assert steps["high"]["code"] == "24"
+    assert steps["solved"] == {"code": "2", "vout": "24920"}
+    assert steps["verify"] == {"code": "3", "vout": "25000"}
+    assert steps["result"]["pass"] == "1"
+
+
+# The die's 4-unit segment is heavy, so its solved code 12 and neighbour 13 both read off by heavy.
+@pytest.mark.parametrize("heavy, code, vout, passed", [
+    (1640, 12, 25140, "0"),     # +14 mV after trim
+    (940, 12, 25070, "1"),      # +7.0 mV, the top of the window
+    (950, 12, 25071, "0"),
+    (-1510, 13, 24905, "1"),    # -9.5 mV, the bottom of the window
+    (-1520, 13, 24904, "0"),
+])
+def test_verify_window(tmp_path, heavy, code, vout, passed):
+    steps = run_die(tmp_path, "+offset=2960", f"+heavy={heavy}")
+    assert steps["solve"]["code"] == "12"
+    assert steps["result"] == {"code": str(code), "vout": str(vout), "pass": passed}
+    assert ("reject" in steps) == (passed == "0")
+    if passed == "0":
+        assert steps["reject"] == {"code": str(code), "reason": "window"}
+
+
+# The deck averages VOUT from 2 to 12 us after the task returns and stops at 1.5 ms.
+def test_slowest_die_returns_in_time(tmp_path):
+    steps = run_die(tmp_path, "+offset=11800")
+    assert steps["solve"]["code"] == "0" and steps["solve"]["neighbour_valid"] == "1"
+    assert steps["result"]["pass"] == "1"
+    assert int(steps["finished"]["time_us"]) <= 1486
 
 
 def test_unknown_comparator_fails(tmp_path):

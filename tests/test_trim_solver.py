@@ -5,6 +5,7 @@ from pathlib import Path
 
 import pytest
 
+from conftest import FAULTS, patched_copy
 from trim_solver_sim import (Result, SolverSimError, main, mismatches, parse_results, read_rows, reference,
                              simulate)
 
@@ -155,9 +156,10 @@ def test_simulation_without_rows_or_rtl_fails():
         simulate([(24360, 25000, 25640, 70000)])
 
 
-def test_solver_that_never_finishes_fails():
+def test_solver_that_never_finishes_fails(tmp_path):
+    rtl = patched_copy(FAULTS / "solver_stuck.patch", tmp_path, "rtl/trim_solver.sv")
     with pytest.raises(SolverSimError, match="no done"):
-        simulate([(24360, 25000, 25640, 25000)], rtl=CASES / "trim_solver_stuck.sv")
+        simulate([(24360, 25000, 25640, 25000)], rtl=rtl)
 
 
 def test_command_line(tmp_path, capsys):

@@ -40,6 +40,15 @@ def test_bad_dies_flagged():
     assert len(third) == 1 and "die 3 (offset 15000 uV) failed its trim" in third[0]
 
 
+def test_rejects_flagged_with_their_reason():
+    dies = parse_log(read("trim_spread_rejects.log"))
+    assert [die.reject for die in dies] == [(0, "beyond_range"), (15, "window"), (16, "window")]
+    first, second, third = (die_problems(die) for die in dies)
+    assert first == ["die 1 (offset 45075 uV) failed its trim (beyond the trim range): code 0, VOUT 2.5140 V"]
+    assert second == ["die 2 (offset 2000 uV) failed its trim (outside the verify window): code 15, VOUT 2.5140 V"]
+    assert third == ["die 3 passed although the task rejected code 16"]
+
+
 def test_missing_reading_flagged():
     text = read("trim_spread_run.log").replace("trim high code=24 vout=25674",
                                                "trim high code=24 fault=no_reading cycles=100000")

@@ -1,26 +1,27 @@
-import shutil
+import csv
 import subprocess
 
 import pytest
 
-from conftest import CASES, ROOT
+from conftest import CASES, FAULTS, ROOT, patched_copy
 from trim_spread import SpreadError, die_problems, parse_log, residual_mv, simulate
 
 WORK = ROOT / "build" / "tester"
-SWAPPED = CASES / "trim_tester_swapped_die.sv"
-SIGN_PATCH = ROOT / "tests" / "faults" / "solver_sign.patch"
+DIES = CASES / "trim_tester_dies.csv"
+FAR_CODE = 2
 
-# Nearest code and its residual from the divider equation with the tt parameters, at 3.3 V and 1 mA.
-# Every code here is at least 1.8 mV nearer the target than the next best, well clear of the meter's noise.
-KNOWN = [
-    # offset_uv, code, residual_mv
-    (-30000, 27, -3.24),
-    (0, 16, 0.15),
-    (15000, 10, -1.02),
-    (33000, 3, 0.20),
-    (-36000, 30, 3.50),
-]
-OFFSETS = [offset for offset, _, _ in KNOWN]
+
+def read_dies(path):
+    """(offset_uv, code, residual_mv, verdict) rows of a dies file; lines starting with # are notes."""
+    with open(path, newline="") as handle:
+        rows = [row for row in csv.reader(handle) if row and not row[0].startswith("#")]
+    assert rows and rows[0] == ["offset_uv", "code", "residual_mv", "verdict"], f"{path} has no header"
+    return [(int(offset), int(code), float(residual), verdict) for offset, code, residual, verdict in rows[1:]]
+
+
+KNOWN = read_dies(DIES)
+OFFSETS = [offset for offset, _, _, _ in KNOWN]
+PASSING = [die for die in KNOWN if die[3] == "pass"]
 
 
 def caught(die, code):
@@ -33,38 +34,59 @@ def known_run():
     return folder, parse_log(simulate("tt", OFFSETS, folder))
 
 
+# KNOWN ANSWERS
 @pytest.mark.parametrize("index", range(len(KNOWN)))
 def test_known_code(known_run, index):
     _, dies = known_run
-    offset, code, residual = KNOWN[index]
+    offset, code, residual, verdict = KNOWN[index]
     die = dies[index]
     assert die.offset_uv == offset
     assert die.result[0] == code
-    assert die.result[2] == 1
     assert residual_mv(die) == pytest.approx(residual, abs=0.2)
-    assert die_problems(die) == []
+    if verdict == "pass":
+        assert die.result[2] == 1
+        assert die.reject is None
+        assert die_problems(die) == []
+    else:
+        assert die.result[2] == 0
+        assert die.reject == (code, verdict)
+        assert "beyond the trim range" in die_problems(die)[0]
 
 
-def test_swapped_segments_caught():
-    dies = parse_log(simulate("tt", OFFSETS, WORK / "swapped", top="model_die_swapped", extra_sources=[SWAPPED]))
-    assert len(dies) == len(KNOWN)
-    for die, (_, code, _) in zip(dies, KNOWN):
+def test_dies_cover_both_ends_and_a_far_code():
+    assert {(code, verdict) for _, code, _, verdict in KNOWN} >= {(0, "beyond_range"), (31, "beyond_range"),
+                                                                   (FAR_CODE, "pass")}
+
+
+def test_far_code_read_settled(known_run):
+    _, dies = known_run
+    [die] = [die for die, known in zip(dies, KNOWN) if known[1] == FAR_CODE]
+    assert die.readings["high"][0] == 24
+    assert die.readings["solved"] == (FAR_CODE, die.result[1])
+    assert die.readings["verify"] == (FAR_CODE, die.result[1])
+
+
+# PLANTED FAULTS
+def test_crossed_pins_caught(tmp_path):
+    harness = patched_copy(FAULTS / "model_die_crossed_pins.patch", tmp_path, "tester/model_die.sv")
+    dies = parse_log(simulate("tt", [offset for offset, _, _, _ in PASSING], WORK / "crossed", harness=harness))
+    assert len(dies) == len(PASSING)
+    for die, (_, code, _, _) in zip(dies, PASSING):
         assert caught(die, code), f"die at {die.offset_uv} uV trimmed to code {die.result[0]} and passed"
 
 
 def test_solver_sign_error_caught(tmp_path):
-    assert SIGN_PATCH.is_file(), f"{SIGN_PATCH} is missing, so the sign-error fault cannot be tried"
-    shutil.copytree(ROOT / "rtl", tmp_path / "rtl")
-    applied = subprocess.run(["patch", "-p1", "-s", "-d", str(tmp_path), "-i", str(SIGN_PATCH)],
-                             capture_output=True, text=True)
-    assert applied.returncode == 0, applied.stdout + applied.stderr
-    assert (tmp_path / "rtl" / "trim_solver.sv").read_text() != (ROOT / "rtl" / "trim_solver.sv").read_text()
-
-    dies = parse_log(simulate("tt", OFFSETS, WORK / "solver_sign", rtl=tmp_path / "rtl" / "trim_solver.sv"))
-    assert len(dies) == len(KNOWN)
-    for die, (_, code, _) in zip(dies, KNOWN):
+    rtl = patched_copy(FAULTS / "solver_sign.patch", tmp_path, "rtl/trim_solver.sv")
+    dies = parse_log(simulate("tt", [offset for offset, _, _, _ in PASSING], WORK / "solver_sign", rtl=rtl))
+    assert len(dies) == len(PASSING)
+    for die, (_, code, _, _) in zip(dies, PASSING):
         if code != 16:
             assert caught(die, code), f"die at {die.offset_uv} uV trimmed to code {die.result[0]} and passed"
+
+
+def test_fault_that_does_not_apply_fails(tmp_path):
+    with pytest.raises(AssertionError):
+        patched_copy(FAULTS / "model_die_crossed_pins.patch", tmp_path, "tester/trim_tester.sv")
 
 
 # BAD INPUT
@@ -94,4 +116,4 @@ def test_truncated_log_fails(known_run):
     folder, _ = known_run
     text = (folder / "run.log").read_text()
     with pytest.raises(SpreadError, match="no result"):
-        parse_log(text[:text.rindex("trim result")] + "harness dies=5\n")
+        parse_log(text[:text.rindex("trim result")] + f"harness dies={len(KNOWN)}\n")

@@ -85,7 +85,7 @@ The datasheet, doc/datasheet.md, gives every row with its least, typical and gre
 | worst hold slack of the routed solver, 5 % derate | at least 0 ns | 0.204 ns | fast | routed sky130hd | trim_flow |
 | routing, antenna and electrical violations of the routed solver | 0 | 0 | | routed sky130hd | trim_flow |
 | cell area of the routed solver (no row) | none | 22,261 um2 | | routed sky130hd | trim_flow |
-| VOUT after trim on the model, 500 offset draws a corner (no row) | none | sigma 2.24 to 2.33 mV, worst +4.2 mV (tt) | | model | make trim-spread |
+| VOUT after trim on the model, 500 offset draws a corner (no row) | none | sigma 2.24 to 2.33 mV, worst 4.2 mV (-4.2 at tt, +4.2 at fast), no die rejected | | model | make trim-spread |
 
 The drawn core passes signoff's drc (KLayout and Magic), lvs and pex. Its layout costs some phase margin
 at 50 mA and little else. The rows that the specification binds on the extracted core, at their worst
