@@ -10,7 +10,7 @@ BENCHES := power_up bias_start enable_start trim dropout stability noise psrr lo
 check: test signoff trim-spread
 
 COSIM := build/cosim/trim_cosim.vvp
-PLOT_BENCHES := noise psrr stability load_step
+PLOT_BENCHES := noise psrr stability load_step foldback enable_start
 
 $(VENV)/bin/pytest:
 	$(PYTHON) -m venv $(VENV)
@@ -63,13 +63,15 @@ plots: layout $(VENV)/bin/pytest
 datasheet: $(VENV)/bin/pytest
 	$(VENV)/bin/python scripts/datasheet.py
 
-# the drawn core, built here and never committed
+# the drawn core and limiter, built here and never committed
 layout:
 	mkdir -p build/layout
 	$(PYTHON_EXE) layout/ar_core.py build/layout/ar_core.gds
+	$(PYTHON_EXE) layout/ar_limit.py build/layout/ar_limit.gds
 
 layout-png: layout
 	$(PYTHON_EXE) layout/render.py build/layout/ar_core.gds doc/ar_core_layout.png
+	$(PYTHON_EXE) layout/render.py build/layout/ar_limit.gds doc/ar_limit_layout.png
 
 clean:
 	rm -rf build

@@ -1,7 +1,8 @@
 ARMOR-RAIL start-up on EN rising with VIN present, code 16, 1 mA
 .include ip/ar_core.spice
+.include ip/ar_limit.spice
 .include ip/ar_pass.spice
-.param esr=10m
+.param esr=10m iload=1m
 
 * SUPPLY AND PINS
 * VIN is steady from the start and EN rises at 20 us with a 1 us edge, so the bias must leave its
@@ -18,13 +19,17 @@ Rt3 t3 0 1k
 Rt4 vin t4 1k
 
 * MACRO AND LOAD
-* ar_core and ar_pass are wired as in armor_rail, so that the inner nets of the drawn core are one
-* level down and keep their names on its extracted netlist.
-xcore vin 0 en vref fb fb pg vout t0 t1 t2 t3 t4 ar_core
-xpass vin pg vout ar_pass
+* ar_core, ar_limit and ar_pass are wired as in armor_rail, so that the inner nets of the drawn
+* blocks are one level down and keep their names on their extracted netlists.
+xcore vin 0 en vref fb fb pg vout ibl t0 t1 t2 t3 t4 ar_core
+xlimit vin vin 0 en ibl pg vout isns ar_limit
+xpass vin pg vout isns ar_pass
 Cout vout vesr 1u
 Resr vesr 0 {esr}
-Iload vout 0 dc 1m
+* The load eases off below 0.1 V, as a real sink runs out of compliance, so a macro that is still
+* off does not have its output pulled below ground.
+Vmeter vout vload 0
+Bload vload 0 i = {iload} * min(1, max(v(vload), 0) / 0.1)
 
 * BIAS CURRENT REPLICA
 * A copy of the beta multiplier's resistor with the same voltage across it carries the same current,
@@ -34,29 +39,37 @@ XRREP rtop 0 0 sky130_fd_pr__res_high_po w=1.41 l=59
 
 .control
 set num_threads=1
-save v(vout) v(vin) v(pg) v(xcore.iba) v(fb) v(vref) i(vin) i(brep)
-tran 0.1u 400u
-meas tran ibias avg i(brep) from=380u to=400u
-meas tran isupply_min min i(vin) from=20u to=400u
+save v(vout) v(vin) v(pg) v(xcore.iba) v(fb) v(vref) v(en) i(vin) i(brep) i(vmeter)
+tran 0.1u 2.2m
+meas tran ibias avg i(brep) from=2.18m to=2.2m
+let inet = -i(vin) - i(vmeter)
+meas tran inet_max max inet from=20u to=2.2m
+meas tran ten when v(en)=1.65 rise=1
+meas tran tgood when v(vout)=2.45 rise=1
+meas tran vmax max v(vout) from=20u to=2.2m
 
 * OPERATING-POINT GUARD
-meas tran vo avg v(vout) from=380u to=400u
-meas tran vi avg v(vin) from=380u to=400u
-meas tran pg avg v(pg) from=380u to=400u
-meas tran ib avg v(xcore.iba) from=380u to=400u
-meas tran fb avg v(fb) from=380u to=400u
-meas tran vr avg v(vref) from=380u to=400u
+meas tran vo avg v(vout) from=2.18m to=2.2m
+meas tran vi avg v(vin) from=2.18m to=2.2m
+meas tran pg avg v(pg) from=2.18m to=2.2m
+meas tran ib avg v(xcore.iba) from=2.18m to=2.2m
+meas tran fb avg v(fb) from=2.18m to=2.2m
+meas tran vr avg v(vref) from=2.18m to=2.2m
 let balance = abs(fb - vr)
 let ok = (vo gt 2.375) and (vo lt 2.625) and (pg gt 0.2) and (pg lt vi - 0.3) and (ib gt 0.4) and (balance lt 0.01)
 set guard = "$&ok"
 echo "op point: VOUT $&vo V, PG $&pg V, bias node $&ib V, FB less REF $&balance V"
 
 let ibias_ua = -1e6 * ibias
-let inrush_a = -isupply_min
+let inrush_ma = 1000 * inet_max
+let enable_us = 1e6 * (tgood - ten)
 if $guard > 0
+  wrdata enable.dat v(vout) i(vin) v(en)
   echo "ibias_ua = $&ibias_ua"
   echo "vout_v = $&vo"
-  echo "inrush_a = $&inrush_a"
+  echo "inrush_ma = $&inrush_ma"
+  echo "enable_us = $&enable_us"
+  echo "vout_max_v = $&vmax"
 else
   echo "guard: operating point out of range, no figure"
 end

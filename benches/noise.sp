@@ -1,5 +1,6 @@
 ARMOR-RAIL output noise, 10 Hz to 100 kHz, code 16, 10 mA
 .include ip/ar_core.spice
+.include ip/ar_limit.spice
 .include ip/ar_pass.spice
 .param iload=10m esr=10m
 
@@ -15,24 +16,28 @@ Rt3 t3 0 1k
 Rt4 vin t4 1k
 
 * MACRO AND LOAD
-* ar_core and ar_pass are wired as in armor_rail, so that the inner nets of the drawn core are one
-* level down and keep their names on its extracted netlist.
-xcore vin 0 en vref fb fb pg vout t0 t1 t2 t3 t4 ar_core
-xpass vin pg vout ar_pass
+* ar_core, ar_limit and ar_pass are wired as in armor_rail, so that the inner nets of the drawn
+* blocks are one level down and keep their names on their extracted netlists.
+xcore vin 0 en vref fb fb pg vout ibl t0 t1 t2 t3 t4 ar_core
+xlimit vin vin 0 en ibl pg vout isns ar_limit
+xpass vin pg vout isns ar_pass
 Cout vout vesr 1u
 Resr vesr 0 {esr}
 Iload vout 0 dc {iload}
 
 * CHANNEL-NOISE INJECTIONS
-* A fully-on nfet_g5v0d10v5 (trim and EN switches) has no usable channel noise in the kit. Each such
-* switch gets a unit current across its two nets, and the post script takes its conductance and its
-* transfer to VOUT from the response.
+* A fully-on nfet_g5v0d10v5 or native device (trim and EN switches, the limiter's fold-back switch
+* and ramp device) has no usable channel noise in the kit. Each such switch gets a unit current
+* across its two nets, and the post script takes its conductance and its transfer to VOUT from the
+* response.
 Iseg16 xcore.xdiv.seg16 xcore.xdiv.seg8 dc 0 ac 0
 Iseg8 xcore.xdiv.seg8 xcore.xdiv.seg4 dc 0 ac 0
 Iseg4 xcore.xdiv.seg4 xcore.xdiv.seg2 dc 0 ac 0
 Iseg2 xcore.xdiv.seg2 xcore.xdiv.seg1 dc 0 ac 0
 Iseg1 xcore.xdiv.seg1 0 dc 0 ac 0
 Ikick xcore.xbias.kick 0 dc 0 ac 0
+Ifold xlimit.refs xlimit.foldr dc 0 ac 0
+Iramp xlimit.rdiode xlimit.join dc 0 ac 0
 
 .control
 set num_threads=1
@@ -98,6 +103,20 @@ if $guard > 0
   wrdata inject_kick.dat transfer local
   echo "noise_candidate ikick inject_kick.dat"
   alter ikick acmag=0
+  alter ifold acmag=1
+  ac dec 20 10 100k
+  let transfer = v(vout)
+  let local = v(xlimit.foldr) - v(xlimit.refs)
+  wrdata inject_fold.dat transfer local
+  echo "noise_candidate ifold inject_fold.dat"
+  alter ifold acmag=0
+  alter iramp acmag=1
+  ac dec 20 10 100k
+  let transfer = v(vout)
+  let local = v(xlimit.join) - v(xlimit.rdiode)
+  wrdata inject_ramp.dat transfer local
+  echo "noise_candidate iramp inject_ramp.dat"
+  alter iramp acmag=0
 else
   echo "guard: operating point out of range, no figure"
 end

@@ -3,7 +3,7 @@ Design notes
 
 Each design failure met while building the macro, with its cause and fix. Each figure names the run
 that made it: a `signoff sim` or `signoff run` of a bench in signoff/armor_rail.toml, either on the
-schematic netlists or with the drawn ar_core extracted (the pass array is always schematic). None is from
+schematic netlists or with the drawn ar_core and ar_limit extracted (the pass array is always schematic). None is from
 the model.
 
 Amplifier gain too low for the static rows
@@ -134,6 +134,64 @@ Trim solver and tester task
   the fall from code 16 to 8 read 13 mV high. The model never slews, so its harness needs only 20 us plus
   0.5 us a code, and the Icarus stand-in of the d_cosim die falls at 1 mV/us to catch the slow fall.
 
+Current limit and soft start
+----------------------------
+
+The limit compares a 5 um sense finger of the pass (1/1500 of its width) with a reference current,
+so its spread is the reference's. The bias current alone spreads 3.2 to 8.1 uA over the corners at
+-40 and 125 C, 2.5 to 1, which is exactly the 60 to 150 mA window planned for the short and leaves
+nothing for mismatch. A trial deck of the bias with three candidate references, run through
+``signoff sim`` at every corner and both temperature ends and not kept, gave these spreads:
+
+.. list-table::
+   :header-rows: 1
+
+   * - reference
+     - least
+     - greatest
+     - spread
+   * - IBL mirror of the bias
+     - 3.20 uA
+     - 8.12 uA
+     - 2.54
+   * - native follower from the IBL diode's gate into res_high_po
+     - 6.41 uA
+     - 8.78 uA
+     - 1.37
+   * - 2 V across res_high_po
+     - 17.0 uA
+     - 23.2 uA
+     - 1.36
+
+The diode's gate voltage stays near 1.0 V because the bias rises with temperature as the diode's
+threshold falls, so the follower's current has little more spread than the resistor. The reference is
+that follower. Its fold-back is a second resistor that a native switch, gated by VOUTS, brings in between
+VOUT of about 0.3 and 1.1 V. That draws nothing from VOUT, since VOUTS only drives a gate.
+
+The soft start first looked like a separate ramp current compared against the reference, but then the
+fold-back would lift the limit as VOUT rises, and the charge current would jump at the end of the ramp.
+The ramp device sits instead in series above the follower, so that it limits the whole reference,
+fold-back included, and the reference rises linearly with the ramp voltage. The ramp is 15 pF charged by
+about 40 nA from the bias.
+
+The first reset of the ramp was an inverter on EN. With VIN lost for 5 ms under EN tied to VIN, the ramp
+then emptied only through the drain junction of its charge device into the collapsed VIN well, and at
+fast, -40 C it still held 0.53 V when VIN returned. The restart drew 83 mA against 60 mA for a first
+enable (restart bench, schematic). The reset gate is now pulled up by EN low and, while VIN returns
+before the bias runs, by 1 pF from VIN; once the bias runs a quarter-unit sink holds it at GND and no
+current flows. The ramp is empty again by VIN = 1.4 V, and the restart draws 35 to 62 mA over the
+corners, no more than a first enable.
+
+The sense finger is one tenth the width of the array's fingers, so it does not scale exactly. The
+pass_dc block bench reads a ratio of 1150 at slow, 1350 at tt and 1410 at fast with VSG = 1.3 V and the
+drain at VOUT. Every limit figure includes it.
+
+On the schematic the limit with VOUT held at 2.0 V is 112 to 155 mA, and the short draws 86 to 126 mA at
+0.24 to 0.45 W in the pass (limit and short benches). The limit loop settles within about 0.5 us of a
+short with a 20 % overshoot and shows no ripple into 1 ohm. When a short is removed, VOUT returns to
+2.5 V without overshoot, because Cff carries the fast rise of VOUT straight to FB and the amplifier leaves
+its rail before VOUT arrives.
+
 Simulator traps
 ---------------
 
@@ -148,6 +206,8 @@ Simulator traps
   off again.
 - The fully-on trim switch (xs4 at code 16) gives NaN channel noise. The noise script replaces its
   channel term with 4kT gds through the transfer impedance that the bench measures, and names it.
+  The limiter's fold-back switch, a native device in deep triode with VOUTS on its gate, does the same
+  at slow, so the noise bench injects across it and across the ramp device too.
 - `.subckt` instance parameters break the native device's model ("undefined parameter swx_nrds"), so
   sizes are literal numbers.
 - signoff renames the drawn core's inner nets (xcore.xdiv.seg16 becomes xcore.xdiv_seg16) only when the

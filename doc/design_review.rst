@@ -57,8 +57,10 @@ First review
    * - R6
      - A model with only offset, poles, impedance and noise cannot meet 3 mV at every code.
      - fails model_agreement
-     - G(code) from the divider at each code (benches/block/divider_codes.sp prints all 32).
-     - not built yet (model_agreement pending).
+     - G(code) from the divider's equation with R1, the fixed part, the unit and each switch's
+       on-resistance measured at the corner, never from the per-code ratio read back.
+     - model bench at every corner (model_agreement); the planted fault swapped_segments, two trim
+       switch gates crossed, moves it far past 3 mV.
    * - R7
      - The bias spreads 0.6 to 1.7 times; sized at typical, the amplifier pole can fall below
        crossover at slow, -40 C.
@@ -164,3 +166,91 @@ VIN ramps, line, load and code steps, loop gain over corners, loads and ESR). Th
        ``signoff sim signoff/armor_rail.toml amp_ac --corner slow``; the script is gone. The
        dead-macro test became planted faults.
      - planted faults dead_macro_iq and dead_macro_noise, caught because the guard prints no figure.
+
+Review of the built macro
+-------------------------
+
+The built macro was read again with decks run through ``signoff sim`` on the extracted core (short,
+overload, VIN loss, brown-out, fast VIN ramps, EN steps, trim at supply and temperature crossings).
+These are its findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - M1
+     - No current limit. VOUT shorted through 50 mohm drew 0.39 to 0.82 A for as long as the short
+       lasted (2.9 W at fast, -40 C), and every enable drew 0.28 to 0.83 A into 1 uF.
+     - a shorted sensor supply pin dissipates watts
+     - ar_limit: a 5 um sense finger in the pass array with its drain held at VOUT, compared with a
+       reference from the bias that folds back with VOUT and ramps up after EN rises; above the
+       limit it pulls PG towards VIN.
+     - own rows current_limit, short_circuit, short_recovery, short_recovery_vout, limit_ripple,
+       enable_inrush, enable_time, enable_peak_vout and enable_full_load at every corner, -40 and
+       125 C; planted fault limit_sense_ratio (the sense mirror's ratio doubled) fails current_limit.
+   * - M2
+     - VIN lost under a charged output sends 0.61 A out of the VIN pin through the pass and its
+       drain-well diode.
+     - supply loss dumps charge into VIN
+     - Switched pass well and a VIN-against-VOUT comparator, with the pass array drawn.
+     - not built yet; it comes with the drawn pass array.
+   * - M3
+     - The tester passed dies that the specification fails: its verify window was the whole +/-15 mV
+       at 27 C, an end code raised no error, and a far code was read unsettled.
+     - escapes at the production tester
+     - Verify window of -9.5 to +7.0 mV (the limit less the trimmed drift over supply and temperature
+       and 3.3 mV of meter error either way); an end code without a neighbour rejects the die; the
+       settle time grows by 9 us for each code stepped.
+     - tests/test_trim_tester.py and tests/test_trim_cosim.py: a die past each end of the range is
+       rejected, a die reading +14 mV after trim is rejected, code 2 is read settled, both window
+       edges; trimmed_cosim still met.
+
+Review of the plan beyond the specification
+-------------------------------------------
+
+One reviewer worked cases through the protection and reverse-blocking plan by hand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - B1
+     - With a switched well alone, PG stays low as VIN falls and the follower pulls PG to VIN, so the
+       pass conducts 0.15 to 0.29 A backwards.
+     - reverse current 15 to 30 times the target
+     - A comparator supplied from the well pulls PG to the well and EAO to GND and opens a series
+       device in the follower's drain.
+     - not built yet; it comes with the drawn pass array.
+   * - B2
+     - A cross-coupled well switch floats the well 0.1 to 0.3 V below VIN in every regulating state,
+       and a line step then costs dropout.
+     - dropout lost in a transient
+     - Both well switches driven with full swing by the comparator.
+     - not built yet; it comes with the drawn pass array.
+   * - B3
+     - A ramp reset powered from VIN has no gate drive once VIN is lost, so a restart after a supply
+       loss would charge 1 uF at the full limit.
+     - restart inrush up to 2.5 times the target
+     - The ramp empties through its charge device's drain junction into the collapsed VIN well, and
+       a 1 pF capacitor from VIN lifts the reset gate while VIN returns, before the bias runs. The
+       junction alone left 0.53 V on the ramp at fast, -40 C, and the restart drew 83 mA.
+     - own row restart_inrush at every corner, -40 and 125 C.
+   * - B4
+     - A flat 250 mA limit dissipates 0.9 W in a sustained short at 3.6 V, which puts the junction
+       near 165 C at 125 C ambient.
+     - a short outlasts the device's rating
+     - Fold-back to 86 to 126 mA with VOUT at 0 V on the schematic, about 0.45 W at most; the
+       datasheet states the dissipation, and thermal shutdown is later work.
+     - own rows short_circuit (at most 150 mA) and enable_full_load (an enable into 50 mA of constant
+       current completes); the short bench prints pdiss_w.
+

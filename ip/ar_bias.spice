@@ -1,4 +1,4 @@
-.subckt ar_bias VIN GND EN IBA IBB
+.subckt ar_bias VIN GND EN IBA IBB IBL
 
 * BETA MULTIPLIER CORE
 XM1 ngate ngate GND GND sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit device, moderate inversion at 5 uA
@@ -13,6 +13,7 @@ XM4 ngate pgate VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 nf=1 ad=2.32 as=2.3
 * OUTPUT MIRRORS
 XM5 IBA pgate VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1:1, long for output resistance and low flicker
 XM6 IBB pgate VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ saturated down to 0.5 V VSD at slow, -40 C
+XM7 IBL pgate VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ current limit and soft start
 
 * START-UP
 XM8 VIN ngate pull1 VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 80 um stack keeps the pull-up under 0.3 uA

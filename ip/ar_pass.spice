@@ -1,4 +1,4 @@
-.subckt ar_pass VIN PG VOUT
+.subckt ar_pass VIN PG VOUT ISNS
 
 * GATE LADDER
 RG01 PG gate01 sky130_fd_pr__res_generic_m1 w=2 l=20  $ 1.3 ohm between groups
@@ -50,5 +50,10 @@ XM07 drain07 gate07 source07 VIN sky130_fd_pr__pfet_g5v0d10v5 w=750 l=1.0 nf=15 
 XM08 drain08 gate08 source08 VIN sky130_fd_pr__pfet_g5v0d10v5 w=750 l=1.0 nf=15 ad=116 as=116 pd=804.64 ps=804.64
 XM09 drain09 gate09 source09 VIN sky130_fd_pr__pfet_g5v0d10v5 w=750 l=1.0 nf=15 ad=116 as=116 pd=804.64 ps=804.64
 XM10 drain10 gate10 source10 VIN sky130_fd_pr__pfet_g5v0d10v5 w=750 l=1.0 nf=15 ad=116 as=116 pd=804.64 ps=804.64
+
+* SENSE DEVICE
+* One 5 um finger of the array's length, 1/1500 of its width, on the middle group's gate and the
+* source bus. Its drain is held at VOUT by the limiter, so the ratio holds in dropout too.
+XMS ISNS gate05 source_bus VIN sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1.0 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 .ends ar_pass

@@ -9,7 +9,8 @@ import sys
 import tomllib
 from pathlib import Path
 
-from plots import corner_of_folder, netlist_words, read_corners, read_deck, read_figures, read_netlists
+from plots import (corner_of_folder, deck_matches, joined, netlist_words, read_corners, read_deck, read_figures,
+                   read_netlists)
 from spicedata import DataError
 from trim_spread import COLUMNS as SPREAD_COLUMNS
 
@@ -22,8 +23,22 @@ CURVES = [
     ("psrr.png", "psrr", "Power-supply rejection at 10 mA and code 16"),
     ("loop_gain.png", "stability", "Loop gain and phase at 0.1 and 50 mA, ESR 10 mohm"),
     ("load_step.png", "load_step", "Load step from 1 to 50 mA and back with 1 us edges, ESR 10 mohm"),
+    ("foldback.png", "foldback", "VOUT against load current through the current limit and fold-back"),
+    ("enable.png", "enable_start", "VOUT and VIN current after EN rises at 125 C into 1 uF and a 1 mA load"),
 ]
-LAYOUT_PICTURE = "ar_core_layout.png"
+DRAWN = [("ar_core", "core_run"), ("ar_limit", "limit_run")]
+SHORT = {"rshort": 0.05}
+PROTECTION = [
+    # heading, bench, figure, lines a run prints, parameters, both ends
+    ("Current limit at VOUT 2.0 V (mA)", "limit", "ilim_ma", 2, {}, True),
+    ("Short circuit (mA)", "short", "ishort_ma", 1, SHORT, False),
+    ("Dissipation in a short (W)", "short", "pdiss_w", 1, SHORT, False),
+    ("Enable inrush (mA)", "enable_start", "inrush_ma", 1, {"iload": 1e-3}, False),
+    ("Enable time at 1 mA (us)", "enable_start", "enable_us", 1, {"iload": 1e-3}, False),
+    ("Enable time at 50 mA (us)", "enable_start", "enable_us", 1, {"iload": 0.05}, False),
+    ("Restart inrush (mA)", "restart", "restart_ma", 1, {}, False),
+    ("Ripple limiting into 1 ohm (mV)", "short", "ripple_mv", 1, {"rshort": 1}, False),
+]
 
 
 # READERS
@@ -308,21 +323,59 @@ def bench_netlist(run, bench, logic=()):
     return f"model against {words}" if bench == "model" else words
 
 
-def printed_figures(run, corners, bench, name):
-    """[(where, value)] of one printed figure over every run folder of a bench."""
-    folders = sorted(path.parent for path in (Path(run) / "spec" / bench).glob("*/run.log"))
+def run_cells(run, benches):
+    """{cell: netlist kinds} over every run folder of these benches."""
+    cells = {}
+    for bench in benches:
+        for path in sorted((Path(run) / "spec" / bench).glob("*/cells.spice")):
+            for cell, kind in read_netlists(path.parent).items():
+                cells.setdefault(cell, set()).add(kind)
+    return cells
+
+
+def benches_netlist(run, benches):
+    """Wording of the benches and the netlists they used, in one phrase where they agree."""
+    words = {bench: bench_netlist(run, bench) for bench in benches}
+    if len(set(words.values())) == 1:
+        return f"benches {joined(benches)}, {words[benches[0]]}"
+    return joined(f"bench {bench} on {words[bench]}" for bench in benches)
+
+
+def printed_figures(run, corners, bench, name, count=1, **params):
+    """[(corner, where, values)] of a figure that each run of a bench at these parameters prints count times.
+
+    Every corner must have a run, and the runs come in corner, temperature and supply order.
+    """
+    base = Path(run) / "spec" / bench
+    folders = sorted(path.parent for path in base.glob("*/run.log"))
     if not folders:
         raise DataError(f"no run folder of bench {bench} under {Path(run) / 'spec'}")
     found = []
     for folder in folders:
-        values = read_figures(folder).get(name, [])
-        if len(values) != 1 or not math.isfinite(values[0]):
-            raise DataError(f"{folder / 'run.log'}: expected one finite '{name} = ...' line")
         deck = read_deck(folder)
-        where = f"{corner_of_folder(folder, corners)}, {deck['vdd']:g} V, {deck['temp']:g} C"
-        found.append(((list(corners).index(corner_of_folder(folder, corners)), deck["temp"], deck["vdd"]),
-                      where, values[0]))
-    return [(where, value) for _, where, value in sorted(found)]
+        if not deck_matches(deck, **params):
+            continue
+        values = read_figures(folder).get(name, [])
+        if len(values) != count or not all(math.isfinite(value) for value in values):
+            raise DataError(f"{folder / 'run.log'}: expected {count} finite '{name} = ...' "
+                            f"line{'s' if count > 1 else ''}, found {len(values)}")
+        corner = corner_of_folder(folder, corners)
+        where = f"{corner}, {deck['vdd']:g} V, {deck['temp']:g} C"
+        found.append(((list(corners).index(corner), deck["temp"], deck["vdd"]), corner, where, values))
+    missing = [corner for corner in corners if corner not in {entry[1] for entry in found}]
+    if missing:
+        at = "".join(f", {key}={value:g}" for key, value in params.items())
+        raise DataError(f"bench {bench}{at} has no run at {joined(missing)} under {base}")
+    return [entry[1:] for entry in sorted(found)]
+
+
+def corner_spans(found):
+    """{corner: (least, greatest)} of every value printed at each corner."""
+    spans = {}
+    for corner, _, values in found:
+        low, high = spans.get(corner, (math.inf, -math.inf))
+        spans[corner] = (min(low, *values), max(high, *values))
+    return spans
 
 
 # DOCUMENT
@@ -372,23 +425,47 @@ def corner_words(path):
                          f"{corner['temp']:g} C{extra})")
     except (OSError, KeyError, tomllib.TOMLDecodeError) as err:
         raise DataError(f"cannot read the corners of {path}: {err}") from err
-    return ", ".join(words[:-1]) + " and " + words[-1] if len(words) > 1 else words[0]
+    return joined(words)
 
 
-def corner_table(title, unit, entries):
-    lines = [f"| Corner | {title} ({unit}) |", "|---|---|"]
-    lines += [f"| {where} | {figure(value)} |" for where, value in entries]
+def netlist_note(cells):
+    """Sentences on the Netlist column, from the cells that the run's benches simulated."""
+    extracted = sorted(cell for cell, kinds in cells.items() if any(kind.startswith("extracted") for kind in kinds))
+    tools = sorted({kind.split()[-1] for kinds in cells.values() for kind in kinds if kind.startswith("extracted")})
+    schematic = sorted(cell for cell, kinds in cells.items() if kinds == {"schematic"})
+    words = ["The Netlist column says what each bench simulated."]
+    if extracted:
+        words.append(f"An extracted {joined(extracted, 'or')} is {joined(tools)}'s extraction of its drawn layout, "
+                     "with its devices and wiring capacitance.")
+    if schematic:
+        one = len(schematic) == 1
+        words.append(f"signoff's own table calls these rows \"on the schematic\" because {joined(schematic)} "
+                     f"{'has' if one else 'have'} no layout and {'is' if one else 'are'} always simulated from "
+                     f"{'its schematic' if one else 'their schematics'}.")
+    return " ".join(words)
+
+
+def protection_lines(columns, corners):
+    lines = ["| Corner | " + " | ".join(heading for heading, _, _ in columns) + " |",
+             "|---" * (len(columns) + 1) + "|"]
+    for corner in corners:
+        cells = []
+        for _, both, spans in columns:
+            low, high = spans[corner]
+            cells.append(f"{figure(low)} to {figure(high)}" if both else figure(high))
+        lines.append(f"| {corner} | " + " | ".join(cells) + " |")
     return lines
 
 
 def build(args):
-    run, core_run = Path(args.run), Path(args.core_run)
+    run = Path(args.run)
     limits = read_limits(args.limits)
     own = [row for row in read_limits(args.config) if row["name"] not in {r["name"] for r in limits}]
     table = read_table(run / "spec" / "table.md")
     values = read_values(run / "spec" / "values.csv")
     pending = read_pending(args.pending)
-    report, core_report = read_report(run / "report.json"), read_report(core_run / "report.json")
+    report = read_report(run / "report.json")
+    drawn = {cell: read_report(Path(getattr(args, option)) / "report.json") for cell, option in DRAWN}
     config = report["name"]
 
     known = {row["name"] for row in limits + own}
@@ -396,19 +473,22 @@ def build(args):
     if strays:
         raise DataError(f"values.csv has rows that no configuration names: {', '.join(strays)}")
 
-    changed = changed_inputs(report, ".") + [f"{name} (drawn area)" for name in changed_inputs(core_report, ".")]
+    changed = changed_inputs(report, ".") + [f"{name} (drawn area)" for cell_report in drawn.values()
+                                             for name in changed_inputs(cell_report, ".")]
     absent = [row["name"] for row in limits + own if row.get("about", "") not in table]
     if absent:
         changed.append(f"{args.config} (rows not in the run: {', '.join(absent)})")
     if changed and not args.allow_changed:
         raise DataError("files changed since the sign-off run: " + ", ".join(changed)
-                        + "; rerun signoff run on both configurations")
-    gds = "build/layout/ar_core.gds"
-    if report["inputs"].get(gds) != core_report["inputs"].get(gds):
-        raise DataError(f"the two runs read different {gds}")
-    area = core_report["figures"].get("ar_core.area_um2")
-    if not isinstance(area, (int, float)) or not area > 0:
-        raise DataError(f"{core_run / 'report.json'} gives no ar_core.area_um2")
+                        + "; rerun signoff run on every configuration")
+    areas = {}
+    for cell, option in DRAWN:
+        cell_run, gds = Path(getattr(args, option)), f"build/layout/{cell}.gds"
+        if report["inputs"].get(gds) != drawn[cell]["inputs"].get(gds):
+            raise DataError(f"{run / 'report.json'} and {cell_run / 'report.json'} read different {gds}")
+        areas[cell] = drawn[cell]["figures"].get(f"{cell}.area_um2")
+        if not isinstance(areas[cell], (int, float)) or not areas[cell] > 0:
+            raise DataError(f"{cell_run / 'report.json'} gives no {cell}.area_um2")
 
     pin_text, pins = read_pins(args.pins)
     ports = subckt_ports(args.macro, "armor_rail")
@@ -417,23 +497,31 @@ def build(args):
                         f"{' '.join(pin[0] for pin in pins)}")
 
     corners = read_corners(args.limits)
-    inrush = printed_figures(run, corners, "enable_start", "inrush_a")
     shutdown = printed_figures(run, corners, "shutdown", "ishdn_ua")
     leakage = printed_figures(run, corners, "shutdown", "leak_ua")
+    protection = [(heading, both, corner_spans(printed_figures(run, corners, bench, name, count, **params)))
+                  for heading, bench, name, count, params, both in PROTECTION]
+    shorts = printed_figures(run, corners, "short", "pdiss_w", **SHORT)
+    dissipation = max((values[0], where) for _, where, values in shorts)
+    protection_benches = list(dict.fromkeys(bench for _, bench, _, _, _, _ in PROTECTION))
     spread = None
     if args.spread is not None:
         spread = read_spread(args.spread)
-    for picture in [LAYOUT_PICTURE] + [name for name, _, _ in CURVES]:
+    for picture in [f"{cell}_layout.png" for cell, _ in DRAWN] + [name for name, _, _ in CURVES]:
         if not (Path(args.doc) / picture).is_file():
             raise DataError(f"{Path(args.doc) / picture} is missing: run make plots (or make layout-png)")
 
+    logic = logic_benches(args.config)
+    row_benches = dict.fromkeys(row["figure"].split(".")[0] for row in limits + own)
     return {
         "limits": limits, "own": own, "table": table, "values": values, "pending": pending, "run": run,
-        "config": config, "report": report, "core_report": core_report, "changed": changed, "area": area,
-        "pin_text": pin_text, "pins": pins,
-        "inrush": inrush, "shutdown": shutdown, "leakage": leakage, "spread": spread,
+        "config": config, "report": report, "drawn": drawn, "changed": changed, "areas": areas,
+        "pin_text": pin_text, "pins": pins, "corners": corners,
+        "shutdown": shutdown, "leakage": leakage, "spread": spread,
+        "protection": protection, "dissipation": dissipation,
         "shutdown_netlist": bench_netlist(run, "shutdown"),
-        "inrush_netlist": bench_netlist(run, "enable_start"), "logic": logic_benches(args.config),
+        "protection_netlist": benches_netlist(run, protection_benches), "logic": logic,
+        "cells": run_cells(run, [bench for bench in row_benches if bench not in logic]),
         "args": args,
     }
 
@@ -441,7 +529,6 @@ def build(args):
 def render(data):
     args = data["args"]
     run_command = f"signoff run {args.config}"
-    core_command = f"signoff run {Path(args.config).parent / 'ar_core.toml'}"
     command = "python3 scripts/datasheet.py" + "".join(
         f" {flag}" for flag, on in (("--allow-changed", args.allow_changed),
                                     ("--no-spread", args.spread is None)) if on)
@@ -452,7 +539,8 @@ def render(data):
     add("")
     add(f"*Generated by `{command}` (make datasheet) from {data['run']}/spec/table.md, "
         f"{data['run']}/spec/values.csv, {data['run']}/report.json and the run folders beside them, "
-        f"{Path(args.core_run) / 'report.json'}, {args.limits}, {args.config}, {args.pending}, {args.pins}"
+        + "".join(f"{Path(getattr(args, option)) / 'report.json'}, " for _, option in DRAWN)
+        + f"{args.limits}, {args.config}, {args.pending}, {args.pins}"
         + (f" and {args.spread}" if data["spread"] is not None else "")
         + ". Edit the generator, not this file.*")
     add("")
@@ -471,9 +559,20 @@ def render(data):
         "unity above about 20 kHz and adds phase lead near crossover. Five binary segments of R2, each "
         "shorted by an nfet_g5v0d10v5 switch, trim VOUT by about +/-5 %. The macro holds no logic.")
     add("")
+    add("A current limiter takes a copy of the pass current from a sense device in the pass array, one "
+        "finger at 1/1500 of the array's width, and holds the sense drain at VOUT so that the copy stays "
+        "true in dropout. It compares the copy with a reference that a native follower draws from the bias "
+        "through a resistor, and pulls the pass gate towards VIN when the copy is the greater. Below that "
+        "trip it draws nothing from the pass gate. A native switch that follows VOUT adds a second resistor "
+        "to the reference as VOUT rises from about 0.3 to 1.1 V, so the limit folds back as VOUT falls "
+        "into a short. After EN rises the reference climbs with a ramp on a 15 pF MIM capacitor, which "
+        "gives the soft start. EN low empties the ramp, and a loss of VIN empties it too, through a junction "
+        "that needs no supply.")
+    add("")
     add("The core ar_core (bias, amplifier, buffer, the divider with its switches and capacitor, and a "
-        "40 uA no-load bleeder) is drawn and extracted. The pass array ar_pass is a schematic with "
-        "estimated gate and drain wiring.")
+        "40 uA no-load bleeder) and the limiter ar_limit (sense conveyor, reference with its fold-back "
+        "switch, soft-start ramp and comparator) are drawn and extracted. The pass array ar_pass, with its "
+        "sense device, is a schematic with estimated gate and drain wiring.")
     add("")
 
     add("## Pins")
@@ -494,9 +593,7 @@ def render(data):
         "values at tt, given as a range where the row has several there. Worst at is where signoff "
         "judges the row.")
     add("")
-    add("The Netlist column says what each bench simulated. An extracted ar_core is Magic's extraction "
-        "of the drawn core, with its devices and wiring capacitance. signoff's own table calls these rows "
-        "\"on the schematic\" because ar_pass has no layout and is always simulated from its schematic.")
+    add(netlist_note(data["cells"]))
     add("")
     add("### Rows of the specification")
     add("")
@@ -513,9 +610,10 @@ def render(data):
     add("## Enable and shutdown")
     add("")
     add("With EN high the bias leaves its zero state through the start-up branch, the amplifier and "
-        "buffer currents flow and the buffer's pull-up releases the pass gate. With EN low the bias, "
-        "amplifier and buffer are off and the pass gate is pulled to VIN, so the pass device is off and "
-        "VOUT falls with the load. The divider stays on VOUT.")
+        "buffer currents flow and the buffer's pull-up releases the pass gate, while the limiter's soft "
+        "start sets how fast VOUT rises. With EN low the bias, amplifier and buffer are off, the pass gate "
+        "is pulled to VIN and the soft-start ramp is held empty, so the pass device is off and VOUT falls "
+        "with the load. The divider stays on VOUT.")
     add("")
     add(f"The shutdown bench holds EN low and VOUT at 0 V at 3.6 V and 125 C (`{run_command}`, bench "
         f"shutdown, {data['shutdown_netlist']}). VIN current is the whole macro's, and the leakage is "
@@ -523,17 +621,43 @@ def render(data):
     add("")
     add("| Corner | VIN current (uA) | Pass leakage (uA) |")
     add("|---|---|---|")
-    leakage = dict(data["leakage"])
-    for where, value in data["shutdown"]:
-        add(f"| {where} | {figure(value)} | {figure(leakage[where])} |")
+    leakage = {where: values[0] for _, where, values in data["leakage"]}
+    for _, where, values in data["shutdown"]:
+        add(f"| {where} | {figure(values[0])} | {figure(leakage[where])} |")
     add("")
-    add("EN rising with VIN present charges the output capacitor through a fully-on pass device. The "
-        "macro has no soft start or current limit, so the supply must deliver the peak below at every "
-        "enable. No row of the specification bounds it. The enable_start bench raises EN with a 1 us edge "
-        f"into 1 uF, 10 mohm and a 1 mA load, and prints the peak VIN current as inrush_a (`{run_command}`, "
-        f"bench enable_start, {data['inrush_netlist']}).")
+
+    add("## Protection")
     add("")
-    out.extend(corner_table("Peak VIN current", "A", data["inrush"]))
+    add("In normal operation the limiter is off. Below its trip it draws no current from the pass gate, "
+        "so the loop alone sets PG and no row of the specification sees the limiter.")
+    add("")
+    add("When the load asks for more than the limit, the limiter pulls PG towards VIN and the pass device "
+        "carries the limit while VOUT falls. As VOUT falls below about 1.1 V the limit folds back, and with "
+        "VOUT shorted to GND it sits at its floor, which bounds the dissipation of a short. The limit loop "
+        "runs from PG through the pass and sense devices and back, not through the output capacitor, and "
+        "the short_recovery rows above give VOUT once a short is removed.")
+    add("")
+    add("EN low holds the limiter's reference at zero. After EN rises the reference ramps up, so the "
+        "output capacitor charges at the ramped limit instead of through a fully-on pass device. A loss of "
+        "VIN empties the ramp without a supply, so when VIN returns the macro starts with the same soft "
+        "start as at an enable.")
+    add("")
+    add(f"The table gives the worst of each figure over the runs at each corner, at both temperature ends "
+        f"(`{run_command}`, {data['protection_netlist']}). The current limit is held with VOUT pulled "
+        "to 2.0 V through the load, at the corner's supply and again at 2.75 V, and is given as its least "
+        "and greatest, since both bound it. The short is 50 mohm from VOUT to GND for 1 ms, and its "
+        "dissipation is the pass device's, the VIN current times VIN less VOUT. Both inrush figures are "
+        "the peak VIN current less a 1 mA load into 1 uF, when EN rises with VIN present and when VIN "
+        "returns in 100 us after 5 ms at 0 V with EN tied to VIN. Enable time runs from EN rising to VOUT "
+        "above 2.45 V, with a 1 mA load and with a 50 mA constant-current load. Ripple is VOUT peak to "
+        "peak over the last 200 us of limiting into 1 ohm.")
+    add("")
+    out.extend(protection_lines(data["protection"], data["corners"]))
+    add("")
+    power, where = data["dissipation"]
+    add(f"The macro has no thermal shutdown yet. A sustained short dissipates up to {figure(power)} W in "
+        f"the pass device ({where}, bench short). The integrator must keep the junction within its rating "
+        "at that dissipation, given the package's thermal resistance and the highest ambient.")
     add("")
 
     add("## Output trim")
@@ -581,17 +705,21 @@ def render(data):
 
     add("## Layout")
     add("")
-    add(f"The drawn ar_core measures {data['area']:,.0f} um2 ({data['area'] / 1e6:.4f} mm2), from the layout "
-        f"as `{core_command}` reports it (ar_core.area_um2, verdict {data['core_report']['verdict']}). The "
-        "pass array is not drawn and is not included.")
+    for cell, _ in DRAWN:
+        area = data["areas"][cell]
+        add(f"The drawn {cell} measures {area:,.0f} um2 ({area / 1e6:.4f} mm2), from the layout as "
+            f"`signoff run {Path(args.config).parent / (cell + '.toml')}` reports it ({cell}.area_um2, "
+            f"verdict {data['drawn'][cell]['verdict']}).")
+        add("")
+    add("The pass array is not drawn and is not included.")
     add("")
-    add(f"![drawn ar_core]({LAYOUT_PICTURE})")
+    add(" ".join(f"![drawn {cell}]({cell}_layout.png)" for cell, _ in DRAWN))
     add("")
 
     add("## Curves")
     add("")
-    add("Each curve comes from one `signoff sim` run at tt on the extracted ar_core with the schematic "
-        "ar_pass, and names its command on the figure.")
+    add("Each curve comes from one `signoff sim` run at tt with the drawn cells extracted, and names its "
+        "command and netlists on the figure.")
     add("")
     for picture, bench, caption in CURVES:
         add(f"![{caption}]({picture})")
@@ -614,6 +742,7 @@ def main(argv):
     parser = argparse.ArgumentParser(prog="datasheet.py")
     parser.add_argument("--run", default="build/signoff/armor_rail")
     parser.add_argument("--core-run", default="build/signoff/ar_core")
+    parser.add_argument("--limit-run", default="build/signoff/ar_limit")
     parser.add_argument("--limits", default="signoff/armor_rail.limits.toml")
     parser.add_argument("--config", default="signoff/armor_rail.toml")
     parser.add_argument("--pending", default="signoff/pending")

@@ -18,6 +18,7 @@ LIMITS = "signoff/armor_rail.limits.toml"
 TITLE = re.compile(r"^\* run at (\w+), ([-+\d.eE]+) V, ([-+\d.eE]+) C(?:, (.*))?$")
 CELL_LINE = re.compile(r"^\* (ar_\w+)(?:, extracted by (\w+))?\s*$")
 FIGURE_LINE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)\s*$")
+VOUT_GOOD = 2.45
 FIGURE_SIZE = (6.4, 4.2)
 DPI = 90
 
@@ -90,12 +91,18 @@ def read_netlists(folder):
     return cells
 
 
+def joined(words, conjunction="and"):
+    """Words of a list as a sentence says them: 'a', 'a and b', 'a, b and c'."""
+    words = list(words)
+    return f"{', '.join(words[:-1])} {conjunction} {words[-1]}" if len(words) > 1 else "".join(words)
+
+
 def netlist_words(cells):
-    """Short wording of a run's netlists, for example 'extracted ar_core, schematic ar_pass'."""
-    words = []
+    """Short wording of a run's netlists, for example 'extracted ar_core and ar_limit, schematic ar_pass'."""
+    groups = {}
     for cell, kind in sorted(cells.items()):
-        words.append(f"extracted {cell}" if kind.startswith("extracted") else f"schematic {cell}")
-    return ", ".join(words)
+        groups.setdefault("extracted" if kind.startswith("extracted") else "schematic", []).append(cell)
+    return ", ".join(f"{kind} {joined(names)}" for kind, names in groups.items())
 
 
 def require_extracted_core(folder):
@@ -135,8 +142,16 @@ def one_figure(folder, name, log="run.log"):
     return values[0]
 
 
-def find_run(runs, corners, bench, corner, **params):
-    """The one run folder of `signoff sim CONFIG BENCH` at this corner and these parameters."""
+def deck_matches(run, temp=None, **params):
+    """Whether a run's deck was at this temperature, if given, and at these .param values."""
+    if temp is not None and not math.isclose(run["temp"], temp, abs_tol=1e-9):
+        return False
+    return all(name in run["params"] and math.isclose(spice_number(run["params"][name]), value, rel_tol=1e-9)
+               for name, value in params.items())
+
+
+def find_run(runs, corners, bench, corner, temp=None, **params):
+    """The one run folder of `signoff sim CONFIG BENCH` at this corner, temperature and parameters."""
     if corner not in corners:
         raise DataError(f"no corner {corner} among {', '.join(corners)}")
     base = Path(runs) / f"{CONFIG_NAME}.sim.{bench}" / "spec" / bench
@@ -151,10 +166,10 @@ def find_run(runs, corners, bench, corner, **params):
             continue
         if run["process"] != corners[corner]:
             raise DataError(f"{deck}: corner {corner} is process {corners[corner]}, the run used {run['process']}")
-        if all(name in run["params"] and math.isclose(spice_number(run["params"][name]), value, rel_tol=1e-9)
-               for name, value in params.items()):
+        if deck_matches(run, temp, **params):
             found.append(deck.parent)
-    wanted = ", ".join([corner] + [f"{name}={value:g}" for name, value in params.items()])
+    wanted = ", ".join([corner] + ([f"{temp:g} C"] if temp is not None else [])
+                       + [f"{name}={value:g}" for name, value in params.items()])
     if len(found) != 1:
         raise DataError(f"{len(found)} runs of bench {bench} at {wanted} under {base}")
     return found[0]
@@ -222,6 +237,57 @@ def step_curve(folder):
         share = min(max((t - t0) / (t1 - t0), 0.0), 1.0)
         load.append(i0 + share * (i1 - i0))
     return time, [row[1] for row in rows], load
+
+
+def crossing(time, values, level):
+    """First time at which values rise through level, interpolated between samples, or None."""
+    for t0, t1, v0, v1 in zip(time, time[1:], values, values[1:]):
+        if v0 < level <= v1:
+            return t0 + (level - v0) / (v1 - v0) * (t1 - t0)
+    return None
+
+
+def foldback_curve(folder):
+    """(load current, VOUT, printed figures) from foldback.dat (t vout t iout) and the run's log."""
+    rows = read_columns(Path(folder) / "foldback.dat", ncols=4)
+    current, vout = [row[3] for row in rows], [row[1] for row in rows]
+    printed = {name: one_figure(folder, name) for name in ("ipeak_ma", "ishort_ma", "vout_end_v")}
+    peak = max(current) * 1e3
+    if not math.isclose(peak, printed["ipeak_ma"], rel_tol=1e-3):
+        raise DataError(f"{folder}: foldback.dat peaks at {peak:.4g} mA, the run printed "
+                        f"{printed['ipeak_ma']:.4g} mA")
+    return current, vout, printed
+
+
+def enable_curve(folder):
+    """(time after EN rises, VOUT, VIN current drawn, printed figures) from enable.dat (t vout t i(vin) t en).
+
+    EN rises where it crosses half the supply. ngspice gives i(vin) negative for current drawn from
+    the supply, so the curve turns it round, and the printed inrush (the peak less the load) and enable
+    time must then agree with the waveform.
+    """
+    rows = read_columns(Path(folder) / "enable.dat", ncols=6)
+    run = read_deck(folder)
+    if "iload" not in run["params"]:
+        raise DataError(f"{Path(folder) / 'run.sp'} sets no iload")
+    load = spice_number(run["params"]["iload"])
+    time, vout, drawn = [row[0] for row in rows], [row[1] for row in rows], [-row[3] for row in rows]
+    printed = {name: one_figure(folder, name) for name in ("inrush_ma", "enable_us")}
+
+    start = crossing(time, [row[5] for row in rows], run["vdd"] / 2)
+    good = crossing(time, vout, VOUT_GOOD)
+    if start is None or good is None:
+        raise DataError(f"{folder}: EN never rises or VOUT never reaches {VOUT_GOOD:g} V in enable.dat")
+    if abs((good - start) * 1e6 - printed["enable_us"]) > 1.0:
+        raise DataError(f"{folder}: enable.dat gives {(good - start) * 1e6:.4g} us from EN to VOUT "
+                        f"{VOUT_GOOD:g} V, the run printed {printed['enable_us']:.4g} us")
+
+    peak = max(drawn) * 1e3
+    slack = 0.01 + 1e-3 * abs(printed["inrush_ma"])
+    if not printed["inrush_ma"] - slack <= peak <= printed["inrush_ma"] + load * 1e3 + slack:
+        raise DataError(f"{folder}: enable.dat peaks at {peak:.4g} mA drawn from VIN, the run printed an "
+                        f"inrush of {printed['inrush_ma']:.4g} mA less a {load * 1e3:g} mA load")
+    return [t - start for t in time], vout, drawn, printed
 
 
 def noise_curve(folder):
@@ -391,6 +457,51 @@ def plot_step(folder, corner, path):
     save(plt, figure, path, stamp("load_step", folder, corner, f"esr={esr:g}"), Path(folder) / "step.dat")
 
 
+def plot_foldback(folder, corner, path):
+    current, vout, printed = foldback_curve(folder)
+    at_peak = vout[current.index(max(current))]
+    plt = pyplot()
+    figure, axis = plt.subplots(figsize=FIGURE_SIZE)
+    figure.subplots_adjust(left=0.11, right=0.97, top=0.91, bottom=0.22)
+    axis.plot([i * 1e3 for i in current], vout, color="C0")
+    axis.plot([printed["ipeak_ma"]], [at_peak], "o", color="C3", markersize=4)
+    axis.annotate(f"limit {printed['ipeak_ma']:.1f} mA at {at_peak:.2f} V", (printed["ipeak_ma"], at_peak),
+                  textcoords="offset points", xytext=(-8, -14), ha="right")
+    axis.plot([printed["ishort_ma"]], [printed["vout_end_v"]], "o", color="C3", markersize=4)
+    axis.annotate(f"short circuit {printed['ishort_ma']:.1f} mA", (printed["ishort_ma"], printed["vout_end_v"]),
+                  textcoords="offset points", xytext=(-8, 6), ha="right")
+    axis.set_xlim(left=0)
+    axis.set_ylim(bottom=-0.05)
+    axis.set_xlabel("load current (mA)")
+    axis.set_ylabel("VOUT (V)")
+    axis.set_title("VOUT against load current through the limit and fold-back")
+    save(plt, figure, path, stamp("foldback", folder, corner), Path(folder) / "foldback.dat")
+
+
+def plot_enable(folder, corner, path):
+    time, vout, drawn, printed = enable_curve(folder)
+    run = read_deck(folder)
+    load = spice_number(run["params"]["iload"])
+    span = 3 * max(printed["enable_us"], 20.0)
+    plt = pyplot()
+    figure, (vout_axis, current_axis) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.8))
+    figure.subplots_adjust(left=0.12, right=0.97, top=0.92, bottom=0.2, hspace=0.08)
+    vout_axis.plot([t * 1e6 for t in time], vout, color="C0")
+    vout_axis.plot([printed["enable_us"]], [VOUT_GOOD], "o", color="C3", markersize=4)
+    vout_axis.annotate(f"above {VOUT_GOOD:g} V after {printed['enable_us']:.1f} us",
+                       (printed["enable_us"], VOUT_GOOD), textcoords="offset points", xytext=(8, -12))
+    vout_axis.set_ylabel("VOUT (V)")
+    vout_axis.set_title(f"Enable at {run['temp']:g} C into 1 uF and {load * 1e3:g} mA, EN rising at 0 us")
+    current_axis.plot([t * 1e6 for t in time], [i * 1e3 for i in drawn], color="C3")
+    current_axis.text(0.98, 0.85, f"inrush {printed['inrush_ma']:.1f} mA (peak less the load)",
+                      transform=current_axis.transAxes, ha="right", fontsize=7)
+    current_axis.set_ylabel("VIN current drawn (mA)")
+    current_axis.set_xlabel("time after EN rises (us)")
+    current_axis.set_xlim(-0.1 * span, span)
+    extra = f"temp={run['temp']:g} iload={load:g}"
+    save(plt, figure, path, stamp("enable_start", folder, corner, extra), Path(folder) / "enable.dat")
+
+
 def main(argv):
     parser = argparse.ArgumentParser(prog="plots.py")
     parser.add_argument("--runs", default="build/signoff", help="where signoff sim leaves its folders")
@@ -402,19 +513,22 @@ def main(argv):
     try:
         out.mkdir(parents=True, exist_ok=True)
         corners = read_corners(args.limits)
-        noise = find_run(args.runs, corners, "noise", args.corner)
-        psrr = find_run(args.runs, corners, "psrr", args.corner)
-        loops = {load: find_run(args.runs, corners, "stability", args.corner, iload=load, esr=0.01)
-                 for load in (1e-4, 0.05)}
-        step = find_run(args.runs, corners, "load_step", args.corner, esr=0.01)
-        plot_noise(noise, args.corner, out / "noise_density.png")
-        plot_psrr(psrr, args.corner, out / "psrr.png")
-        plot_loop(loops, args.corner, out / "loop_gain.png")
-        plot_step(step, args.corner, out / "load_step.png")
+        figures = [
+            ("noise_density", plot_noise, find_run(args.runs, corners, "noise", args.corner)),
+            ("psrr", plot_psrr, find_run(args.runs, corners, "psrr", args.corner)),
+            ("loop_gain", plot_loop, {load: find_run(args.runs, corners, "stability", args.corner, iload=load,
+                                                     esr=0.01) for load in (1e-4, 0.05)}),
+            ("load_step", plot_step, find_run(args.runs, corners, "load_step", args.corner, esr=0.01)),
+            ("foldback", plot_foldback, find_run(args.runs, corners, "foldback", args.corner)),
+            ("enable", plot_enable, find_run(args.runs, corners, "enable_start", args.corner, temp=125,
+                                             iload=1e-3)),
+        ]
+        for name, plot, runs in figures:
+            plot(runs, args.corner, out / f"{name}.png")
     except (DataError, OSError) as err:
         print(f"plots: {err}", file=sys.stderr)
         return 1
-    for name in ("noise_density", "psrr", "loop_gain", "load_step"):
+    for name, _, _ in figures:
         print(f"wrote {out / name}.png")
     return 0
 

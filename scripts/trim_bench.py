@@ -1,10 +1,3 @@
-"""Trim bench: the production trim of one die, then VOUT at the row's supply and temperature.
-
-One interactive ngspice run a sample, so the mismatch draw is the same for every step. Nothing is
-read from a device: the trim switches' on-resistance comes from a unit AC current injected across each
-switch's two nets, so the bench runs on a renumbered extracted ar_core as on the schematic.
-"""
-
 import os
 import re
 import sys
@@ -34,8 +27,9 @@ Rref vrefsrc vref 10k
 {injections}
 
 * MACRO
-xcore vin 0 en vref fb fb pg vout t0 t1 t2 t3 t4 ar_core
-xpass vin pg vout ar_pass
+xcore vin 0 en vref fb fb pg vout ibl t0 t1 t2 t3 t4 ar_core
+xlimit vin vin 0 en ibl pg vout isns ar_limit
+xpass vin pg vout isns ar_pass
 
 * LOAD
 Cout vout vesr 1u
@@ -106,6 +100,8 @@ def switch_nets(lines):
     return nets
 
 
+# The switches' on-resistance comes from a unit AC current across each switch's two nets, never from a
+# device, so the bench runs on a renumbered extracted ar_core as on the schematic.
 def injections(nets):
     return "\n".join(f"Isw{bit} {upper} {lower} dc 0 ac 0" for bit, (upper, lower) in sorted(nets.items()))
 
@@ -188,6 +184,7 @@ def run(folder, header, netlist, row_vin, row_temp):
                                  trim_sources=trim_sources(), injections=injections(nets), load=LOAD))
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
         handle.write("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+    # One interactive run a sample, so that every step sees the same mismatch draw.
     session = Session(deck, folder)
     try:
         die = Die(session, nets)

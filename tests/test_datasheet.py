@@ -1,16 +1,20 @@
 import hashlib
+import json
 import shutil
 
 import pytest
 
 from conftest import CASES, ROOT
-from datasheet import (DataError, bench_netlist, changed_inputs, limit_words, logic_benches, main,
-                       pending_reason, read_pending, read_pins, read_spread, read_table, read_values, row_status,
-                       subckt_ports, summarize, typical_words)
+from datasheet import (DataError, bench_netlist, changed_inputs, corner_spans, limit_words, logic_benches, main,
+                       netlist_note, pending_reason, printed_figures, read_pending, read_pins, read_spread,
+                       read_table, read_values, row_status, run_cells, subckt_ports, summarize, typical_words)
 
 RUN = CASES / "datasheet_run" / "armor_rail"
 CORE_RUN = CASES / "datasheet_run" / "ar_core"
-PICTURES = ["ar_core_layout.png", "noise_density.png", "psrr.png", "loop_gain.png", "load_step.png"]
+LIMIT_RUN = CASES / "datasheet_run" / "ar_limit"
+CORNERS = {"tt": "tt", "slow": "ss", "fast": "ff"}
+PICTURES = ["ar_core_layout.png", "ar_limit_layout.png", "noise_density.png", "psrr.png", "loop_gain.png",
+            "load_step.png", "foldback.png", "enable.png"]
 
 
 # SIGNOFF TABLE
@@ -164,11 +168,60 @@ def test_pin_file_names_the_macro_ports():
     assert [pin[0] for pin in pins] == subckt_ports(ROOT / "ip" / "armor_rail.spice", "armor_rail")
 
 
+# PROTECTION FIGURES
+
+def test_printed_figures_by_parameters():
+    short = printed_figures(RUN, CORNERS, "short", "ishort_ma", rshort=0.05)
+    assert [(corner, where) for corner, where, _ in short] == [
+        ("tt", "tt, 3.3 V, -40 C"), ("tt", "tt, 3.3 V, 125 C"), ("slow", "slow, 2.75 V, -40 C"),
+        ("fast", "fast, 3.6 V, -40 C"), ("fast", "fast, 3.6 V, 125 C")]
+    assert [values for _, _, values in short] == [[121], [104], [85.7186], [118], [139]]
+    ripple = printed_figures(RUN, CORNERS, "short", "ripple_mv", rshort=1)
+    assert [values[0] for _, _, values in ripple] == [0.8, 1e-5, 2.6]
+    light = printed_figures(RUN, CORNERS, "enable_start", "enable_us", iload=1e-3)
+    heavy = printed_figures(RUN, CORNERS, "enable_start", "enable_us", iload=0.05)
+    assert len(light) == 5 and [values[0] for _, _, values in heavy] == [240.1, 410, 150.2]
+
+
+def test_limit_printed_at_both_supplies():
+    limit = printed_figures(RUN, CORNERS, "limit", "ilim_ma", 2)
+    assert limit[0] == ("tt", "tt, 3.3 V, -40 C", [182.5, 131])
+    with pytest.raises(DataError, match="expected 1 finite 'ilim_ma = ...' line, found 2"):
+        printed_figures(RUN, CORNERS, "limit", "ilim_ma")
+
+
+def test_printed_figures_missing_corner_fails():
+    with pytest.raises(DataError, match="rshort=0.5 has no run at tt, slow and fast"):
+        printed_figures(RUN, CORNERS, "short", "ishort_ma", rshort=0.5)
+    with pytest.raises(DataError, match="no run folder of bench foldback"):
+        printed_figures(RUN, CORNERS, "foldback", "ipeak_ma")
+
+
+def test_corner_spans_either_order():
+    found = [("tt", "", [182.5, 131.0]), ("tt", "", [149.0, 96.5]), ("fast", "", [201.0]), ("fast", "", [236.0])]
+    for entries in (found, list(reversed(found))):
+        assert corner_spans(entries) == {"tt": (96.5, 182.5), "fast": (201.0, 236.0)}
+
+
+# NETLISTS
+
+def test_netlist_note_follows_the_cells():
+    cells = run_cells(RUN, ["power_up", "noise"])
+    assert cells == {"ar_core": {"extracted by Magic"}, "ar_limit": {"extracted by Magic"}, "ar_pass": {"schematic"}}
+    note = netlist_note(cells)
+    assert "An extracted ar_core or ar_limit is Magic's extraction of its drawn layout" in note
+    assert "because ar_pass has no layout and is always simulated from its schematic." in note
+    both = netlist_note({"ar_core": {"extracted by Magic"}, "ar_limit": {"schematic"}, "ar_pass": {"schematic"}})
+    assert "An extracted ar_core is" in both
+    assert "because ar_limit and ar_pass have no layout and are always simulated from their schematics." in both
+    assert netlist_note({}) == "The Netlist column says what each bench simulated."
+
+
 # WHOLE DATASHEET
 
 def arguments(tmp_path, **changes):
     options = {
-        "--run": RUN, "--core-run": CORE_RUN, "--limits": CASES / "datasheet_limits.toml",
+        "--run": RUN, "--core-run": CORE_RUN, "--limit-run": LIMIT_RUN, "--limits": CASES / "datasheet_limits.toml",
         "--config": CASES / "datasheet_config.toml", "--pending": CASES / "datasheet_pending",
         "--macro": CASES / "datasheet_macro.spice", "--pins": CASES / "datasheet_pins.toml",
         "--spread": CASES / "datasheet_summary.csv",
@@ -197,7 +250,7 @@ def test_datasheet_known_answer(tmp_path):
     function = row_line(text, "function")
     assert function[2:8] == ["2.45 to 2.55", "2.47", "2.5", "2.53", "V", "slow"]
     assert function[8] == "power_up, tt/slow/fast"
-    assert function[9] == "extracted ar_core, schematic ar_pass"
+    assert function[9] == "extracted ar_core and ar_limit, schematic ar_pass"
     assert function[10] == "met"
 
     assert row_line(text, "noise_low")[10].startswith("unmet (stretch)")
@@ -211,13 +264,29 @@ def test_datasheet_known_answer(tmp_path):
     assert "\nCase paragraph on the pins, over two lines.\n" in pins
     assert pins.index("| VIN | supply | 3.3 V | Case supply |") < pins.index(
         "| TRIM4 | input | VIN or GND | Case pin TRIM4 |")
-    assert "| tt, 3.3 V, -40 C | 0.66 |" in text
     assert "| tt, 3.6 V, 125 C | 0.0039 | 0.0014 |" in text
     assert "| slow | 500 | -0.3 | 2.4 | -7.9 |" in text
-    assert "98,035 um2" in text
-    inrush = text[text.index("| Peak VIN current (A) |"):]
-    assert inrush.index("| tt, 3.3 V, -40 C |") < inrush.index("| slow, 2.75 V, -40 C |") < inrush.index(
-        "| fast, 3.6 V, 125 C |")
+    assert "An extracted ar_core or ar_limit is Magic's extraction" in text
+
+    protection = text[text.index("## Protection"):text.index("## Output trim")]
+    assert "no soft start" not in text
+    assert "datasheet_config.toml`, benches limit, short, enable_start and restart, extracted ar_core and " \
+           "ar_limit, schematic ar_pass)" in " ".join(protection.split())
+    assert row_line(protection, "tt") == ["tt", "96.5 to 182.5", "121", "0.395", "51.7", "115.5", "240.1", "47.5",
+                                          "0.8"]
+    assert row_line(protection, "slow") == ["slow", "88 to 112.6", "85.719", "0.22848", "38.2", "160.3", "410",
+                                            "35.353", "1e-05"]
+    assert row_line(protection, "fast") == ["fast", "150 to 236", "139", "0.497", "70.2", "52.4", "150.2", "58.1",
+                                            "2.6"]
+    assert "no thermal shutdown yet" in protection
+    assert "up to 0.497 W in the pass device (fast, 3.6 V, 125 C, bench short)" in protection
+
+    layout = text[text.index("## Layout"):text.index("## Curves")]
+    assert "The drawn ar_core measures 98,035 um2" in layout
+    assert "The drawn ar_limit measures 13,844 um2 (0.0138 mm2)" in layout
+    assert "![drawn ar_core](ar_core_layout.png) ![drawn ar_limit](ar_limit_layout.png)" in layout
+    assert "![VOUT against load current through the current limit and fold-back](foldback.png)" in text
+    assert "bench enable_start.*" in text
 
 
 def test_datasheet_without_spread_fails(tmp_path):
@@ -251,10 +320,64 @@ def test_datasheet_garbled_values_fails(tmp_path):
     assert main(arguments(tmp_path, **{"--run": run})) == 1
 
 
-def test_datasheet_missing_picture_fails(tmp_path):
+@pytest.mark.parametrize("picture", ["psrr.png", "enable.png", "ar_limit_layout.png"])
+def test_datasheet_missing_picture_fails(tmp_path, picture):
     argv = arguments(tmp_path)
-    (tmp_path / "psrr.png").unlink()
+    (tmp_path / picture).unlink()
     assert main(argv) == 1
+
+
+def edit_log(path, old, new):
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new))
+
+
+@pytest.mark.parametrize("folder, old, new, message", [
+    ("limit/tt_temp_125.0", "ilim_ma = 96.5\n", "", "expected 2 finite 'ilim_ma"),
+    ("limit/fast_temp_-40.0", "ilim_ma = 150", "ilim_ma = nan", "expected 2 finite 'ilim_ma"),
+    ("short/fast_rshort_0.05_temp_125.0", "pdiss_w = 0.497", "pdiss_w = 0.4.97", "garbled"),
+    ("short/slow_rshort_1.0_temp_-40.0", "ripple_mv = 1E-05\n", "", "expected 1 finite 'ripple_mv"),
+    ("enable_start/slow_iload_0.05_temp_-40.0", "enable_us = 410", "enable_us = 4l0", "garbled"),
+    ("restart/tt_temp_125.0", "restart_ma = 47.5\n", "guard: operating point out of range, no figure\n",
+     "expected 1 finite 'restart_ma"),
+])
+def test_datasheet_protection_figure_missing_or_garbled_fails(tmp_path, capsys, folder, old, new, message):
+    run = tmp_path / "run"
+    shutil.copytree(RUN, run)
+    edit_log(run / "spec" / folder / "run.log", old, new)
+    assert main(arguments(tmp_path, **{"--run": run})) == 1
+    assert message in capsys.readouterr().err
+    assert not (tmp_path / "datasheet.md").exists()
+
+
+def test_datasheet_corner_without_run_fails(tmp_path, capsys):
+    run = tmp_path / "run"
+    shutil.copytree(RUN, run)
+    shutil.rmtree(run / "spec" / "restart" / "slow_temp_-40.0")
+    assert main(arguments(tmp_path, **{"--run": run})) == 1
+    assert "bench restart has no run at slow" in capsys.readouterr().err
+
+
+def test_datasheet_limit_area_missing_fails(tmp_path, capsys):
+    limit_run = tmp_path / "ar_limit"
+    limit_run.mkdir()
+    (limit_run / "report.json").write_text(json.dumps({"name": "ar_limit", "verdict": "PASS", "figures": {},
+                                                       "inputs": {}}))
+    assert main(arguments(tmp_path, **{"--limit-run": limit_run})) == 1
+    assert "gives no ar_limit.area_um2" in capsys.readouterr().err
+    assert main(arguments(tmp_path, **{"--limit-run": tmp_path / "nowhere"})) == 1
+
+
+def test_datasheet_limit_layouts_disagree_fails(tmp_path, capsys):
+    limit_run = tmp_path / "ar_limit"
+    limit_run.mkdir()
+    report = json.loads((LIMIT_RUN / "report.json").read_text())
+    report["inputs"] = {"build/layout/ar_limit.gds": "0" * 64}
+    (limit_run / "report.json").write_text(json.dumps(report))
+    argv = arguments(tmp_path, **{"--limit-run": limit_run}) + ["--allow-changed"]
+    assert main(argv) == 1
+    assert "read different build/layout/ar_limit.gds" in capsys.readouterr().err
 
 
 def test_logic_benches():

@@ -1,15 +1,18 @@
 import math
+import shutil
 
 import pytest
 
 from conftest import CASES
-from plots import (DataError, corner_of_folder, find_run, one_figure, psrr_curve, pwl_load, read_corners,
-                   read_deck, read_netlists, require_extracted_core, spectrum_treatment, spice_number,
-                   step_curve)
+from plots import (DataError, corner_of_folder, enable_curve, find_run, foldback_curve, netlist_words, one_figure,
+                   plot_enable, plot_foldback, psrr_curve, pwl_load, read_corners, read_deck, read_netlists,
+                   require_extracted_core, spectrum_treatment, spice_number, stamp, step_curve)
 from noise_sum import split_devices
 
 SIM = CASES / "datasheet_sim"
 CORNERS = {"tt": "tt", "slow": "ss", "fast": "ff"}
+FOLDBACK = SIM / "armor_rail.sim.foldback/spec/foldback/tt"
+ENABLE = SIM / "armor_rail.sim.enable_start/spec/enable_start/tt_temp_125"
 
 
 # SPICE NUMBERS AND DECKS
@@ -54,11 +57,22 @@ def test_corner_of_folder_prefers_longest():
 
 def test_netlists_extracted_and_schematic():
     extracted = read_netlists(SIM / "armor_rail.sim.psrr/spec/psrr/tt")
-    assert extracted == {"ar_core": "extracted by Magic", "ar_pass": "schematic"}
+    assert extracted == {"ar_core": "extracted by Magic", "ar_limit": "extracted by Magic", "ar_pass": "schematic"}
     schematic = SIM / "armor_rail.sim.noise/spec/noise/tt"
     assert read_netlists(schematic)["ar_core"] == "schematic"
     with pytest.raises(DataError, match="schematic"):
         require_extracted_core(schematic)
+
+
+def test_netlist_words():
+    extracted, schematic = "extracted by Magic", "schematic"
+    assert netlist_words({"ar_pass": schematic, "ar_core": extracted, "ar_limit": extracted}) == \
+        "extracted ar_core and ar_limit, schematic ar_pass"
+    assert netlist_words({"ar_core": extracted, "ar_pass": schematic}) == "extracted ar_core, schematic ar_pass"
+    assert netlist_words({"ar_core": extracted, "ar_limit": extracted, "ar_pass": extracted}) == \
+        "extracted ar_core, ar_limit and ar_pass"
+    assert netlist_words({"ar_core": schematic, "ar_limit": schematic, "ar_pass": schematic}) == \
+        "schematic ar_core, ar_limit and ar_pass"
 
 
 # RUN SELECTION
@@ -74,6 +88,16 @@ def test_find_run_by_parameters():
 def test_find_run_by_corner():
     assert find_run(SIM, CORNERS, "psrr", "tt").name == "tt"
     assert find_run(SIM, CORNERS, "psrr", "fast").name == "fast"
+
+
+def test_find_run_by_temperature():
+    assert find_run(SIM, CORNERS, "enable_start", "tt", temp=125, iload=1e-3).name == "tt_temp_125"
+    assert find_run(SIM, CORNERS, "enable_start", "tt", temp=-40, iload=1e-3).name == "tt_temp_-40"
+    assert find_run(SIM, CORNERS, "enable_start", "tt", temp=125, iload=0.05).name == "tt_iload_0.05_temp_125"
+    with pytest.raises(DataError, match="2 runs of bench enable_start at tt, iload=0.001"):
+        find_run(SIM, CORNERS, "enable_start", "tt", iload=1e-3)
+    with pytest.raises(DataError, match="0 runs of bench enable_start at tt, 27 C"):
+        find_run(SIM, CORNERS, "enable_start", "tt", temp=27)
 
 
 def test_find_run_ambiguous_or_missing_fails():
@@ -133,6 +157,92 @@ def test_pwl_garbled_fails():
 def test_step_missing_data_fails():
     with pytest.raises(DataError):
         step_curve(SIM / "armor_rail.sim.psrr/spec/psrr/tt")
+
+
+def test_foldback_known_answer():
+    current, vout, printed = foldback_curve(FOLDBACK)
+    assert len(current) == len(vout) == 8
+    assert max(current) == pytest.approx(0.131)
+    assert vout[current.index(max(current))] == pytest.approx(2.3)
+    assert current[-1] == pytest.approx(0.0985) and vout[-1] == pytest.approx(0.001)
+    assert printed == {"ipeak_ma": 131.0, "ishort_ma": 98.5, "vout_end_v": 0.001}
+
+
+def copy_run(folder, tmp_path):
+    copy = tmp_path / folder.name
+    shutil.copytree(folder, copy)
+    return copy
+
+
+def test_foldback_disagreeing_or_missing_fails(tmp_path):
+    run = copy_run(FOLDBACK, tmp_path)
+    text = (run / "run.log").read_text()
+    (run / "run.log").write_text(text.replace("ipeak_ma = 131", "ipeak_ma = 65.5"))
+    with pytest.raises(DataError, match="peaks at 131 mA"):
+        foldback_curve(run)
+    (run / "run.log").write_text(text.replace("ishort_ma = 98.5\n", ""))
+    with pytest.raises(DataError, match="ishort_ma"):
+        foldback_curve(run)
+    (run / "foldback.dat").unlink()
+    with pytest.raises(DataError, match="cannot read"):
+        foldback_curve(run)
+
+
+def test_enable_known_answer():
+    time, vout, drawn, printed = enable_curve(ENABLE)
+    assert time[0] == pytest.approx(-20.5e-6) and time[4] == pytest.approx(39.5e-6)
+    assert max(drawn) == pytest.approx(0.051)
+    assert time[drawn.index(max(drawn))] == pytest.approx(39.5e-6)
+    assert vout[5] == 2.5
+    assert printed == {"inrush_ma": 50.2, "enable_us": 75.5}
+
+
+def rewrite_columns(path, change):
+    rows = [[float(field) for field in line.split()] for line in path.read_text().splitlines()]
+    path.write_text("".join(" ".join(f"{value:.10e}" for value in change(row)) + "\n" for row in rows))
+
+
+def test_enable_current_of_the_wrong_sign_fails(tmp_path):
+    run = copy_run(ENABLE, tmp_path)
+    rewrite_columns(run / "enable.dat", lambda row: row[:3] + [-row[3]] + row[4:])
+    with pytest.raises(DataError, match="drawn from VIN"):
+        enable_curve(run)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("enable_us = 75.5", "enable_us = 151", "gives 75.5 us"),
+    ("inrush_ma = 50.2", "inrush_ma = 100.4", "peaks at 51 mA"),
+    ("enable_us = 75.5\n", "", "enable_us"),
+    ("inrush_ma = 50.2", "inrush_ma = 50..2", "garbled"),
+])
+def test_enable_disagreeing_or_garbled_fails(tmp_path, old, new, message):
+    run = copy_run(ENABLE, tmp_path)
+    text = (run / "run.log").read_text()
+    assert old in text
+    (run / "run.log").write_text(text.replace(old, new))
+    with pytest.raises(DataError, match=message):
+        enable_curve(run)
+
+
+def test_enable_without_edge_or_load_fails(tmp_path):
+    run = copy_run(ENABLE, tmp_path)
+    rewrite_columns(run / "enable.dat", lambda row: row[:5] + [0.0])
+    with pytest.raises(DataError, match="EN never rises"):
+        enable_curve(run)
+    run = copy_run(ENABLE, tmp_path / "load")
+    (run / "run.sp").write_text("* run at tt, 3.3 V, 125 C\n.param vdd=3.3\n")
+    with pytest.raises(DataError, match="sets no iload"):
+        enable_curve(run)
+
+
+def test_new_curves_are_drawn(tmp_path):
+    plot_foldback(FOLDBACK, "tt", tmp_path / "foldback.png")
+    plot_enable(ENABLE, "tt", tmp_path / "enable.png")
+    assert (tmp_path / "foldback.png").stat().st_size > 1000
+    assert (tmp_path / "enable.png").stat().st_size > 1000
+    assert stamp("enable_start", ENABLE, "tt", "temp=125 iload=0.001").startswith(
+        "signoff sim signoff/armor_rail.toml enable_start --corner tt --at temp=125 --at iload=0.001\n"
+        "tt: tt, 3.3 V, 125 C; extracted ar_core and ar_limit, schematic ar_pass;")
 
 
 # PRINTED FIGURES

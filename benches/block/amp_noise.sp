@@ -19,7 +19,7 @@ XAMP VIN 0 EN IBA REF FB EAO ar_amp
 XBUF VIN 0 EN IBB EAO PG ar_buffer
 
 * PASS
-Xpass VIN PG VOUT ar_pass
+Xpass VIN PG VOUT VOUT ar_pass
 VOUT VOUT 0 2.5
 
 .control

@@ -15,7 +15,7 @@ VEAO EAO 0 {vdd}
 XBUF VINB 0 EN IBB EAO PG ar_buffer
 
 * PASS
-Xpass VIN PG VOUT ar_pass
+Xpass VIN PG VOUT VOUT ar_pass
 VOUT VOUT 0 2.5
 
 .control

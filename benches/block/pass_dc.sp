@@ -1,11 +1,12 @@
-ar_pass on-resistance, weak inversion, leakage and gate capacitance
+ar_pass on-resistance, weak inversion, leakage, gate capacitance and sense ratio
 .include ip/ar_pass.spice
 
 * SUPPLY AND DRIVE
 Vin vin 0 {vdd}
 Vpg pg 0 dc {vdd-2.3} ac 1
 Vout vout 0 {vdd-0.05}
-Xpass vin pg vout ar_pass
+Visns vout isns 0
+Xpass vin pg vout isns ar_pass
 
 .control
 set num_threads=1
@@ -42,10 +43,15 @@ op
 let leak_ua = i(vout)*1e6
 echo "leak_ua = $&leak_ua"
 
-* GATE CAPACITANCE, VSG = 1.3 V, VOUT = 2.5 V
+* SENSE RATIO, VSG = 1.3 V, VOUT = 2.5 V
 alter vout dc = 2.5
 let level = $vsupply - 1.3
 alter vpg dc = $&level
+op
+let sense_ratio = -i(vout) / i(visns) - 1
+echo "sense_ratio = $&sense_ratio"
+
+* GATE CAPACITANCE, VSG = 1.3 V, VOUT = 2.5 V
 ac lin 1 100k 100k
 let cgate_pf = -imag(i(vpg))/(2*pi*100e3)*1e12
 echo "cgate_pf = $&cgate_pf"

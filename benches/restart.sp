@@ -1,0 +1,57 @@
+ARMOR-RAIL restart after the supply is lost for 5 ms, EN tied to VIN, code 16, 1 mA
+.include ip/armor_rail.spice
+.param esr=10m
+
+* SUPPLY AND PINS
+* VIN falls in 100 us at 50 us, stays at 0 V for 5 ms and returns in 100 us at 5.15 ms.
+Vin vin 0 pwl(0 {vdd} 50u {vdd} 150u 0 5.15m 0 5.25m {vdd})
+Ren vin en 1k
+Vref vrefsrc 0 dc 0.8
+Rref vrefsrc vref 10k
+Rt0 t0 0 1k
+Rt1 t1 0 1k
+Rt2 t2 0 1k
+Rt3 t3 0 1k
+Rt4 vin t4 1k
+
+* MACRO AND LOAD
+* The load eases off below 0.1 V, as a real sink runs out of compliance.
+x1 vin vout 0 vref en t0 t1 t2 t3 t4 armor_rail
+Cout vout vesr 1u
+Resr vesr 0 {esr}
+Vmeter vout vload 0
+Bload vload 0 i = 1m * min(1, max(v(vload), 0) / 0.1)
+
+.control
+set num_threads=1
+save v(vout) v(vin) v(x1.pg) v(x1.xcore.iba) v(x1.fb) v(vref) i(vin) i(vmeter)
+op
+tran 0.2u 6.5m
+let inet = -i(vin) - i(vmeter)
+meas tran inet_max max inet from=5.15m to=6.5m
+meas tran vlost max v(vout) from=5.1m to=5.15m
+
+* OPERATING-POINT GUARD
+* The macro regulates before the loss and again after the restart.
+meas tran vreg avg v(vout) from=30u to=50u
+meas tran vo avg v(vout) from=6.48m to=6.5m
+meas tran vi avg v(vin) from=6.48m to=6.5m
+meas tran pg avg v(x1.pg) from=6.48m to=6.5m
+meas tran ib avg v(x1.xcore.iba) from=6.48m to=6.5m
+meas tran fb avg v(x1.fb) from=6.48m to=6.5m
+meas tran vr avg v(vref) from=6.48m to=6.5m
+let balance = abs(fb - vr)
+let ok = (vreg gt 2.375) and (vreg lt 2.625) and (vo gt 2.375) and (vo lt 2.625) and (pg gt 0.2) and (pg lt vi - 0.3) and (ib gt 0.4) and (balance lt 0.01)
+set guard = "$&ok"
+echo "op point: VOUT $&vreg V before, $&vo V after; PG $&pg V, bias node $&ib V, FB less REF $&balance V"
+
+let restart_ma = 1000 * inet_max
+if $guard > 0
+  wrdata restart.dat v(vout) i(vin) v(vin)
+  echo "restart_ma = $&restart_ma"
+  echo "vout_lost_v = $&vlost"
+else
+  echo "guard: operating point out of range, no figure"
+end
+.endc
+.end

@@ -1,2 +1,0 @@
-* run at tt, 3.3 V, -40 C
-.param vdd=3.3

@@ -1,0 +1,5 @@
+* run at ff, 3.6 V, 125 C, res low, cap low
+.param vdd=3.6
+.param rshort=1.0
+.param esr=10m rshort=50m
+.param rshort=1.0

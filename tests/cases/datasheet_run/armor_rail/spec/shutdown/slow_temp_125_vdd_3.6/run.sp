@@ -1,0 +1,1 @@
+* run at ss, 3.6 V, 125 C, res high, cap high
