@@ -1,4 +1,4 @@
-// Steps the model through a list of operating points and writes its settled VOUT at each.
+// Enables the model, then steps it through a list of operating points and writes its settled VOUT at each.
 `timescale 1ns/1ps
 `include "model_params.svh"
 
@@ -10,20 +10,24 @@ module agreement_tb;
   logic en = 1'b0;
   real vout;
 
-  ar_model #(`AR_MODEL_PARAMS) dut (
+  ar_model #(`AR_MODEL_PARAMS, `AR_MODEL_LIMIT_PARAMS) dut (
     .vin(vin), .iload(iload), .trim(trim), .en(en), .die_offset_v(0.0), .vout(vout));
 
   localparam real SETTLE_NS = 50.0e3;
   localparam integer AVERAGE_STEPS = 500;   // 10 us of samples
+  localparam real ENABLE_GOOD_V = 2.45;
+  localparam real ENABLE_LIMIT_NS = 2.0e6;
 
-  integer points, results, code;
+  integer points, results, enable, code;
   integer count = 0;
-  real supply, load, sum;
-  string points_path, results_path;
+  real supply, load, sum, enable_load, enabled_at;
+  string points_path, results_path, enable_path;
 
   initial begin
-    if (!$value$plusargs("points=%s", points_path) || !$value$plusargs("results=%s", results_path)) begin
-      $display("agreement: +points= and +results= are required");
+    if (!$value$plusargs("points=%s", points_path) || !$value$plusargs("results=%s", results_path)
+        || !$value$plusargs("enable=%s", enable_path) || !$value$plusargs("enable_vin=%f", vin)
+        || !$value$plusargs("enable_load=%f", enable_load)) begin
+      $display("agreement: +points=, +results=, +enable=, +enable_vin= and +enable_load= are required");
       $fatal(1);
     end
     points = $fopen(points_path, "r");
@@ -31,8 +35,26 @@ module agreement_tb;
       $display("agreement: cannot open %s", points_path);
       $fatal(1);
     end
-    results = $fopen(results_path, "w");
+
+    // ENABLE
+    // EN rises 1 us in, clear of the model's own initial block. The load eases off below 0.1 V, as the
+    // transistor bench's sink does.
+    #(1000);
     en = 1'b1;
+    enabled_at = $realtime;
+    while (vout <= ENABLE_GOOD_V && $realtime - enabled_at < ENABLE_LIMIT_NS) begin
+      iload = enable_load * (vout > 0.1 ? 1.0 : (vout > 0.0 ? vout / 0.1 : 0.0));
+      #20;
+    end
+    if (vout <= ENABLE_GOOD_V) begin
+      $display("agreement: VOUT %.4f V, never above %.2f V after EN rises", vout, ENABLE_GOOD_V);
+      $fatal(1);
+    end
+    enable = $fopen(enable_path, "w");
+    $fdisplay(enable, "%.9e", ($realtime - enabled_at) * 1.0e-9);
+    $fclose(enable);
+
+    results = $fopen(results_path, "w");
 
     // ONE POINT A LINE: VIN, LOAD, CODE
     while ($fscanf(points, "%f %f %d\n", supply, load, code) == 3) begin

@@ -29,6 +29,18 @@ module ar_model #(
   parameter real LOOP_POLE_HZ = 100.0e3,  // closed-loop dominant pole, near the crossover
   parameter real SECOND_POLE_HZ = 300.0e3,
 
+  // CURRENT LIMIT AND SOFT START
+  // LIMITED = 0 leaves the limiter out. Every harness here sets it from the corner's parameters and
+  // waits out the soft start before its first reading.
+  parameter bit  LIMITED = 1'b0,
+  parameter real ILIM_A = 126.0e-3,         // VOUT at 2.0 V, above the fold
+  parameter real ILIM_SHORT_A = 98.0e-3,    // VOUT at 0 V
+  parameter real FOLD_LOW_V = 0.1,          // the limit rises in a straight line between these
+  parameter real FOLD_HIGH_V = 0.95,
+  parameter real RAMP_START_A = 17.0e-3,    // limit as EN rises
+  parameter real RAMP_DELAY_S = 28.0e-6,    // held at the start value this long after EN rises
+  parameter real RAMP_SLOPE_A_PER_S = 530.0,
+
   // NOISE
   parameter real NOISE_V_RTHZ = 90.0e-9,  // output density, flat equivalent over 10 Hz to 100 kHz
   parameter integer SEED = 1,
@@ -79,10 +91,35 @@ module ar_model #(
     return supply - RON_PASS_OHM * load;
   endfunction
 
+  // CURRENT LIMIT EQUATIONS
+  // I_lim(VOUT, t) = min(fold(VOUT), ramp(t)), and the pass cannot pass more than its headroom allows.
+  function automatic real fold(input real out);
+    if (out <= FOLD_LOW_V)
+      return ILIM_SHORT_A;
+    if (out >= FOLD_HIGH_V)
+      return ILIM_A;
+    return ILIM_SHORT_A + (ILIM_A - ILIM_SHORT_A) * (out - FOLD_LOW_V) / (FOLD_HIGH_V - FOLD_LOW_V);
+  endfunction
+
+  function automatic real ramp(input real since_enable);
+    if (since_enable <= RAMP_DELAY_S)
+      return RAMP_START_A;
+    return RAMP_START_A + RAMP_SLOPE_A_PER_S * (since_enable - RAMP_DELAY_S);
+  endfunction
+
+  function automatic real pass_limit(input real supply, input real out, input real since_enable);
+    real limit;
+    limit = fold(out) < ramp(since_enable) ? fold(out) : ramp(since_enable);
+    if ((supply - out) / RON_PASS_OHM < limit)
+      limit = (supply - out) / RON_PASS_OHM;
+    return limit;
+  endfunction
+
   // LOOP SECTIONS AND NOISE
   // The noise is white at the sample rate, so its density below the loop poles is NOISE_V_RTHZ.
   real alpha1, alpha2, noise_sigma;
   real section1, section2, target;
+  real step, available, since_enable;
   integer seed_state;
 
   initial begin
@@ -92,6 +129,7 @@ module ar_model #(
     seed_state = SEED;
     section1 = 0.0;
     section2 = 0.0;
+    since_enable = 0.0;
     vout = 0.0;
   end
 
@@ -102,13 +140,30 @@ module ar_model #(
         target = dropout_limit(vin, iload);
       target += noise_sigma * $dist_normal(seed_state, 0, 1000000) * 1.0e-6;
       section1 += alpha1 * (target - section1);
-      section2 += alpha2 * (section1 - section2);
+      step = alpha2 * (section1 - section2);
+
+      // Limited pass: VOUT integrates (I_lim - I_load) / C_out
+      if (LIMITED) begin
+        available = pass_limit(vin, section2, since_enable);
+        if (iload + COUT_F * step / STEP_S > available) begin
+          step = (available - iload) * STEP_S / COUT_F;
+          // The loop sections follow the limited VOUT, so the loop takes over without a jump once
+          // its own demand falls below the limit.
+          section1 = section2 + step / alpha2;
+        end
+      end
+      since_enable += STEP_S;
+
+      section2 += step;
+      if (section2 < 0.0)
+        section2 = 0.0;
     end else begin
-      // Pass gate at VIN: the load alone discharges the output capacitor
+      // Pass gate at VIN: the load alone discharges the output capacitor, and the ramp is reset
       section2 -= iload * STEP_S / COUT_F;
       if (section2 < 0.0)
         section2 = 0.0;
       section1 = section2;
+      since_enable = 0.0;
     end
     vout = section2;
   end

@@ -1,11 +1,3 @@
-"""Model bench: the real-number model, parameterised from block benches, against the transistors.
-
-Every block bench and the 32 codes run here on the netlists that signoff hands over, at the corner's
-supply and temperature. The divider is measured with EN low and the pass left out, so the current
-into VOUTS is the string's own. The amplifier chain is measured with the loop broken at FBA and VOUT
-held, so its offset never comes from a closed-loop VOUT. The model never sees a per-code ratio.
-"""
-
 import cmath
 import math
 import os
@@ -26,13 +18,22 @@ NOISE_BAND = (10.0, 1.0e5)
 BALANCE = 0.01
 MODEL_SOURCES = ("model/ar_model.sv", "model/agreement_tb.sv")
 
+LIMIT_VOUT = 2.0
+FOLD_LEVELS = (0.25, 0.75)
+ENABLE_AT = 5e-6
+ENABLE_STOP = 300e-6
+ENABLE_GOOD = 2.45
+START_WINDOW = (1e-6, 10e-6)
+RAMP_WINDOW = (0.4, 0.75)
+RAMP_POINTS = 5
+
 HEAD = """{title}
 .include {header}
 .include {netlist}
 
 * SUPPLY AND PINS
 Vin vin 0 dc {vin}
-Ven ensrc 0 dc {en}
+Ven ensrc 0 {en}
 Ren ensrc en 1k
 Vref vrefsrc 0 dc 0.8
 Rref vrefsrc vref 10k
@@ -44,23 +45,26 @@ DIVIDER = """
 * EN low keeps the bleeder off VOUTS; the pass is left out, so Vs carries the string current only.
 Vs vouts 0 dc 2.5
 Vfba fba 0 dc 0.8
-xcore vin 0 en vref fba fb pg vouts t0 t1 t2 t3 t4 ar_core
+xcore vin 0 en vref fba fb pg vouts ibl t0 t1 t2 t3 t4 ar_core
+Xibl ibl ibl 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .end
 """
 
 CHAIN = """
 * AMPLIFIER CHAIN, LOOP BROKEN AT FBA
 Voff fba vrefsrc dc 0
-xcore vin 0 en vref fba fbd pg vout t0 t1 t2 t3 t4 ar_core
-xpass vin pg vout ar_pass
+xcore vin 0 en vref fba fbd pg vout ibl t0 t1 t2 t3 t4 ar_core
+xlimit vin vin 0 en ibl pg vout isns ar_limit
+xpass vin pg vout isns ar_pass
 Vout vout 0 dc 2.5
 .end
 """
 
 LOOP = """
 * LOOP BROKEN FOR AC ONLY
-xcore vin 0 en vref fba fb pg vout t0 t1 t2 t3 t4 ar_core
-xpass vin pg vout ar_pass
+xcore vin 0 en vref fba fb pg vout ibl t0 t1 t2 t3 t4 ar_core
+xlimit vin vin 0 en ibl pg vout isns ar_limit
+xpass vin pg vout isns ar_pass
 Lbreak fb fba 1e9
 Cinject fba inject 1
 Vinject inject 0 dc 0 ac 1
@@ -70,13 +74,28 @@ Iload vout 0 dc {load}
 .end
 """
 
-NOISE = """
-* CLOSED LOOP FOR NOISE
-xcore vin 0 en vref fb fb pg vout t0 t1 t2 t3 t4 ar_core
-xpass vin pg vout ar_pass
+CLOSED_LOOP = """xcore vin 0 en vref fb fb pg vout ibl t0 t1 t2 t3 t4 ar_core
+xlimit vin vin 0 en ibl pg vout isns ar_limit
+xpass vin pg vout isns ar_pass
 Cout vout vesr 1u
 Resr vesr 0 10m
-Iload vout 0 dc {load}
+"""
+
+START = """
+* SOFT START AND ENABLE
+* The held copy keeps VOUT at {held} V, so its pass current is the ramped limit. The other starts
+* into 1 uF with the load easing off below 0.1 V, as a real sink runs out of compliance.
+""" + CLOSED_LOOP + """Bload vout 0 i = {load} * min(1, max(v(vout), 0) / 0.1)
+xhcore vin 0 en vref fbh fbh pgh vouth iblh t0 t1 t2 t3 t4 ar_core
+xhlimit vin vin 0 en iblh pgh vouth isnsh ar_limit
+xhpass vin pgh vouth isnsh ar_pass
+Vhold vouth 0 dc {held}
+.end
+"""
+
+NOISE = """
+* CLOSED LOOP FOR NOISE
+""" + CLOSED_LOOP + """Iload vout 0 dc {load}
 {injections}
 .end
 """
@@ -86,9 +105,12 @@ class BenchError(Exception):
     pass
 
 
-def deck_head(title, header, netlist, vin, enable):
-    return HEAD.format(title=title, header=header, netlist=netlist, vin=vin, en=vin if enable else 0.0,
-                       trim_sources=trim_sources())
+def deck_head(title, header, netlist, vin, enable, rise=None):
+    if rise is not None:
+        en = f"pwl(0 0 {rise:g} 0 {rise + 1e-6:g} {vin})"
+    else:
+        en = f"dc {vin if enable else 0.0}"
+    return HEAD.format(title=title, header=header, netlist=netlist, vin=vin, en=en, trim_sources=trim_sources())
 
 
 def open_session(folder, name, text):
@@ -181,11 +203,102 @@ def measure_chain(folder, header, netlist, vin):
         session.command(f"alter vout dc={vin - 0.1}")
         session.command("op")
         ron_pass = 0.1 / session.value("i(vout)")
+
+        # Limit against a held VOUT, pass still driven
+        session.command(f"dc vout {LIMIT_VOUT} 0 -0.2")
+        session.command("wrdata fold.dat i(vout)")
     finally:
         session.close()
     if not ron_pass > 0.0:
         raise BenchError(f"pass on-resistance {ron_pass:.4g} ohm")
-    return offsets, ron_pass
+    return offsets, ron_pass, fold_fit(read_columns(os.path.join(folder, "fold.dat"), ncols=2))
+
+
+# CURRENT LIMIT AND SOFT START
+def crossing(xs, ys, level, start=0):
+    """x where ys first rises through level at or after index start, interpolated; None if it never does."""
+    for k in range(max(start, 1), len(ys)):
+        if ys[k - 1] < level <= ys[k]:
+            return xs[k - 1] + (level - ys[k - 1]) * (xs[k] - xs[k - 1]) / (ys[k] - ys[k - 1])
+    return None
+
+
+def fold_fit(rows):
+    """Limit at VOUT = 0 and at the top of the sweep, and the VOUT span of a straight fold between them."""
+    rows = sorted(rows)
+    if len(rows) < 3 or not all(math.isfinite(value) for row in rows for value in row):
+        raise BenchError("fold sweep is short or not finite")
+    vouts = [row[0] for row in rows]
+    currents = [row[1] for row in rows]
+    if abs(vouts[0]) > 1e-6 or abs(vouts[-1] - LIMIT_VOUT) > 1e-6:
+        raise BenchError(f"fold sweep runs {vouts[0]:g} to {vouts[-1]:g} V, not 0 to {LIMIT_VOUT:g} V")
+    short, full = currents[0], currents[-1]
+    if not 0.0 < short < full:
+        raise BenchError(f"no fold-back: {short * 1e3:.4g} mA at 0 V, {full * 1e3:.4g} mA at {LIMIT_VOUT:g} V")
+
+    low, high = (crossing(vouts, currents, short + level * (full - short)) for level in FOLD_LEVELS)
+    if low is None or high is None or not high > low:
+        raise BenchError("fold-back does not rise through its middle")
+    span = (high - low) / (FOLD_LEVELS[1] - FOLD_LEVELS[0])
+    bottom = low - FOLD_LEVELS[0] * span
+    return {"short": short, "full": full, "low": bottom, "high": bottom + span}
+
+
+def enable_time(times, en, vout, vin):
+    """(EN crossing VIN/2 rising, then VOUT rising above ENABLE_GOOD), interpolated, in seconds."""
+    enabled = crossing(times, en, vin / 2.0)
+    if enabled is None:
+        raise BenchError("EN never rises through VIN/2")
+    first = next(k for k, t in enumerate(times) if t >= enabled)
+    good = crossing(times, vout, ENABLE_GOOD, first)
+    if good is None:
+        raise BenchError(f"VOUT never reaches {ENABLE_GOOD} V after EN rises")
+    return enabled, good
+
+
+def ramp_fit(times, current, enabled, full):
+    """(start value A, slope A/s, delay s after EN) of the ramped limit, a flat start and then a line."""
+    start_currents = [i for t, i in zip(times, current) if START_WINDOW[0] <= t - enabled <= START_WINDOW[1]]
+    if not start_currents:
+        raise BenchError("no pass current sample just after EN rises")
+    start = min(start_currents)
+    if not start > 0.0:
+        raise BenchError(f"pass current {start * 1e3:.4g} mA as EN rises")
+
+    # LINE THROUGH THE RISE
+    low, high = (level * full for level in RAMP_WINDOW)
+    points = []
+    for t, i in zip(times, current):
+        if t - enabled <= START_WINDOW[1]:
+            continue
+        if i >= high:
+            break
+        if i > low:
+            points.append((t - enabled, i))
+    if len(points) < RAMP_POINTS:
+        raise BenchError(f"{len(points)} ramp samples between {low * 1e3:.4g} and {high * 1e3:.4g} mA")
+    mean_t = sum(t for t, _ in points) / len(points)
+    mean_i = sum(i for _, i in points) / len(points)
+    slope = (sum((t - mean_t) * (i - mean_i) for t, i in points)
+             / sum((t - mean_t) ** 2 for t, _ in points))
+    if not slope > 0.0:
+        raise BenchError(f"ramp slope {slope:.4g} A/s")
+    return start, slope, mean_t + (start - mean_i) / slope
+
+
+def measure_start(folder, header, netlist, vin):
+    """Time, EN and VOUT of the copy that starts, and the held copy's pass current, from one transient."""
+    session = open_session(folder, "start", deck_head("model soft start bench", header, netlist, vin, True,
+                                                      rise=ENABLE_AT)
+                           + START.format(held=LIMIT_VOUT, load=ROW_LOAD))
+    try:
+        apply_code(session, 16, vin)
+        session.command(f"tran 0.5u {ENABLE_STOP:g}")
+        session.command("wrdata start.dat v(en) v(vout) i(vhold)")
+    finally:
+        session.close()
+    rows = read_columns(os.path.join(folder, "start.dat"), ncols=6)
+    return [row[0] for row in rows], [row[1] for row in rows], [row[3] for row in rows], [row[5] for row in rows]
 
 
 # LOOP GAIN BENCH
@@ -243,6 +356,7 @@ def second_pole(frequency, margin):
 def measure_noise(folder, header, netlist, nets, vin, temp):
     sources = [(f"iseg{1 << bit}", upper, lower) for bit, (upper, lower) in sorted(nets.items(), reverse=True)]
     sources.append(("ikick", kick_net(nets), "0"))
+    sources += [("ifold", "xlimit.refs", "xlimit.foldr"), ("iramp", "xlimit.rdiode", "xlimit.join")]
     injections = "\n".join(f"{name} {upper} {lower} dc 0 ac 0" for name, upper, lower in sources)
     text = deck_head("model noise bench", header, netlist, vin, True) + NOISE.format(load=NOISE_LOAD,
                                                                                   injections=injections)
@@ -329,14 +443,34 @@ def model_parameters(divider, offsets, ron_pass, loop, noise, vin):
     }
 
 
-def write_parameters(path, parameters, corner):
-    body = ", \\\n  ".join(f".{name}({value:.9g})" for name, value in parameters.items())
+def limit_parameters(fold, ramp):
+    start, slope, delay = ramp
+    return {
+        "LIMITED": 1,
+        "ILIM_A": fold["full"],
+        "ILIM_SHORT_A": fold["short"],
+        "FOLD_LOW_V": fold["low"],
+        "FOLD_HIGH_V": fold["high"],
+        "RAMP_START_A": start,
+        "RAMP_SLOPE_A_PER_S": slope,
+        "RAMP_DELAY_S": delay,
+    }
+
+
+def macro(name, parameters):
+    body = ", \\\n  ".join(f".{key}({value:.9g})" for key, value in parameters.items())
+    return f"`define {name} \\\n  {body}\n"
+
+
+def write_parameters(path, parameters, limit, corner):
     with open(path, "w") as handle:
         handle.write(f"// Generated by scripts/model_bench.py at corner {corner} (make model-params); do not edit.\n")
-        handle.write(f"`define AR_MODEL_PARAMS \\\n  {body}\n")
+        handle.write(macro("AR_MODEL_PARAMS", parameters))
+        handle.write(macro("AR_MODEL_LIMIT_PARAMS", limit))
 
 
-def run_model(folder, points):
+def run_model(folder, points, enable_vin):
+    """({(vin, load, code): settled VOUT}, enable time in seconds) of the model."""
     with open(os.path.join(folder, "points.txt"), "w") as handle:
         for supply, load, code in points:
             handle.write(f"{supply:.4f} {load:.6e} {code}\n")
@@ -344,13 +478,22 @@ def run_model(folder, points):
     compiled = os.path.join(folder, "agreement.vvp")
     steps = [["iverilog", "-g2012", "-I", folder, "-o", compiled] + [os.path.join(root, s) for s in MODEL_SOURCES],
              ["vvp", "-n", compiled, f"+points={os.path.join(folder, 'points.txt')}",
-              f"+results={os.path.join(folder, 'results.txt')}"]]
+              f"+results={os.path.join(folder, 'results.txt')}", f"+enable={os.path.join(folder, 'enable.txt')}",
+              f"+enable_vin={enable_vin:.4f}", f"+enable_load={ROW_LOAD:.6e}"]]
     with open(os.path.join(folder, "model.log"), "w") as log:
         for step in steps:
             done = subprocess.run(step, cwd=folder, stdout=log, stderr=subprocess.STDOUT, timeout=600)
             if done.returncode != 0:
                 raise BenchError(f"{step[0]} failed (exit {done.returncode}), see model.log")
-    return read_results(os.path.join(folder, "results.txt"), points)
+    return read_results(os.path.join(folder, "results.txt"), points), read_enable(os.path.join(folder, "enable.txt"))
+
+
+def read_enable(path):
+    """The model's enable time: one positive number on one line."""
+    rows = read_columns(path)
+    if len(rows) != 1 or len(rows[0]) != 1 or not (math.isfinite(rows[0][0]) and rows[0][0] > 0.0):
+        raise DataError(f"{path}: not one positive enable time")
+    return rows[0][0]
 
 
 def read_results(path, points):
@@ -379,6 +522,13 @@ def largest_error(model, transistors, keys):
     return worst
 
 
+def enable_error(model, transistors):
+    """|model - transistors| as a percentage of the transistors' enable time."""
+    if not (math.isfinite(model) and math.isfinite(transistors) and transistors > 0.0):
+        raise BenchError(f"enable times {model!r} and {transistors!r} s")
+    return 100.0 * abs(model - transistors) / transistors
+
+
 def point_key(supply, load, code):
     return (round(supply, 4), round(load, 9), code)
 
@@ -386,11 +536,15 @@ def point_key(supply, load, code):
 def run(folder, header, netlist, vin, temp, corner):
     nets = switch_nets(read_spice(netlist))
     divider = measure_divider(folder, header, netlist, nets, vin)
-    offsets, ron_pass = measure_chain(folder, header, netlist, vin)
+    offsets, ron_pass, fold = measure_chain(folder, header, netlist, vin)
     loop = measure_loop(folder, header, netlist, vin)
     noise = measure_noise(folder, header, netlist, nets, vin, temp)
+    times, en, vout, held = measure_start(folder, header, netlist, vin)
+    enabled, good = enable_time(times, en, vout, vin)
+    ramp = ramp_fit(times, held, enabled, fold["full"])
     parameters = model_parameters(divider, offsets, ron_pass, loop, noise, vin)
-    write_parameters(os.path.join(folder, "model_params.svh"), parameters, corner)
+    limit = limit_parameters(fold, ramp)
+    write_parameters(os.path.join(folder, "model_params.svh"), parameters, limit, corner)
 
     row_points = [(vin, ROW_LOAD, code) for code in range(32)]
     extra_points = [(vin, load, code) for code in EXTRA_CODES for load in (LOADS[0], LOADS[2])]
@@ -398,7 +552,7 @@ def run(folder, header, netlist, vin, temp, corner):
     points = row_points + extra_points
     transistors = {point_key(*p): v for p, v in transistor_points(folder, header, netlist, nets, vin,
                                                                    points).items()}
-    model = run_model(folder, points)
+    model, model_enable = run_model(folder, points, vin)
 
     worst, (_, _, worst_code) = largest_error(model, transistors, [point_key(*p) for p in row_points])
     print(f"max_err_mv = {worst:.4f}")
@@ -422,6 +576,17 @@ def run(folder, header, netlist, vin, temp, corner):
     print(f"pm_deg = {loop[1]:.3f}")
     print(f"second_pole_khz = {parameters['SECOND_POLE_HZ'] / 1e3:.3f}")
     print(f"noise_nv_rthz = {noise * 1e9:.3f}")
+
+    print(f"enable_err_pct = {enable_error(model_enable, good - enabled):.4f}")
+    print(f"enable_us = {(good - enabled) * 1e6:.3f}")
+    print(f"model_enable_us = {model_enable * 1e6:.3f}")
+    print(f"ilim_ma = {fold['full'] * 1e3:.3f}")
+    print(f"ilim_short_ma = {fold['short'] * 1e3:.3f}")
+    print(f"fold_low_v = {fold['low']:.4f}")
+    print(f"fold_high_v = {fold['high']:.4f}")
+    print(f"ramp_start_ma = {ramp[0] * 1e3:.3f}")
+    print(f"ramp_slope_ma_per_us = {ramp[1] * 1e-3:.4f}")
+    print(f"ramp_delay_us = {ramp[2] * 1e6:.3f}")
 
 
 def main():

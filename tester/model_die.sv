@@ -12,7 +12,8 @@ module model_tester #(
   parameter int    SETTLE_CYCLES = 200,
   parameter int    SETTLE_CYCLES_PER_CODE = 5,
   parameter int    AVERAGE_SAMPLES = 500,  // 10 us of VOUT
-  parameter real   SAMPLE_NS = 20.0
+  parameter real   SAMPLE_NS = 20.0,
+  parameter real   START_NS = 1.0e6    // the soft start may take up to 1 ms, the enable_time row's limit
 ) (
   input  real        vout,
   output logic [4:0] trim,
@@ -77,6 +78,7 @@ module model_tester #(
     offsets = $fopen(offsets_path, "r");
     if (offsets == 0) $fatal(1, "harness fault=no_offsets_file path=%s", offsets_path);
 
+    #(START_NS);
     repeat (4) @(posedge clk);
     rst_n = 1'b1;
     dies = 0;
@@ -108,7 +110,7 @@ module model_die;
   logic [4:0] trim;
   real        die_offset_v, vout;
 
-  ar_model #(`AR_MODEL_PARAMS, .SEED(11)) die (
+  ar_model #(`AR_MODEL_PARAMS, `AR_MODEL_LIMIT_PARAMS, .SEED(11)) die (
     .vin, .iload, .trim, .en, .die_offset_v, .vout
   );
 

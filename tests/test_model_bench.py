@@ -7,9 +7,10 @@ import pytest
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
 
 import model_bench  # noqa: E402
-from spicedata import DataError  # noqa: E402
+from spicedata import DataError, read_columns  # noqa: E402
 
 ROOT = os.path.join(os.path.dirname(__file__), "..")
+CASES = os.path.join(ROOT, "tests", "cases")
 
 
 def loop_rows(gain, poles, sign=-1.0):
@@ -104,12 +105,14 @@ def test_results_file_absent_fails(tmp_path):
 
 
 # MODEL EQUATIONS
-def run_model(tmp_path, parameters, points):
-    model_bench.write_parameters(str(tmp_path / "model_params.svh"), parameters, "nokit-test")
+def run_model(tmp_path, parameters, points, limit=None, vin=3.3):
+    """(settled VOUT at each point, enable time) of the model with these parameters."""
+    model_bench.write_parameters(str(tmp_path / "model_params.svh"), parameters, limit or {"LIMITED": 0},
+                                 "nokit-test")
     cwd = os.getcwd()
     os.chdir(ROOT)
     try:
-        return model_bench.run_model(str(tmp_path), points)
+        return model_bench.run_model(str(tmp_path), points, vin)
     finally:
         os.chdir(cwd)
 
@@ -123,7 +126,7 @@ IDEAL = {"VREF_V": 0.8, "OFFSET_V": 0.0, "LOAD_REF_A": 1e-3, "VIN_REF_V": 3.3, "
 
 def test_model_divider_equation_known_answers(tmp_path):
     points = [(3.3, 1e-3, 16), (3.3, 1e-3, 0), (3.3, 1e-3, 31), (3.3, 1e-3, 8), (2.5, 50e-3, 16)]
-    values = run_model(tmp_path, IDEAL, points)
+    values, _ = run_model(tmp_path, IDEAL, points)
     vout = {code: values[model_bench.point_key(3.3, 1e-3, code)] for code in (16, 0, 31, 8)}
     assert vout[16] == pytest.approx(0.8 * (1 + 442 / 208), abs=1e-6)
     assert vout[0] == pytest.approx(0.8 * (1 + 442 / 224), abs=1e-6)
@@ -135,9 +138,217 @@ def test_model_divider_equation_known_answers(tmp_path):
 def test_model_switch_resistance_and_load_signs(tmp_path):
     parameters = dict(IDEAL, RON4_OHM=2.0, TRANSRES_OHM=-0.01, LIGHT_TRANSRES_OHM=-0.1, LINE_V_PER_V=0.001)
     points = [(3.3, 1e-3, 16), (3.3, 41e-3, 0), (3.3, 0.1e-3, 0), (3.6, 1e-3, 0)]
-    values = run_model(tmp_path, parameters, points)
+    values, _ = run_model(tmp_path, parameters, points)
     assert values[model_bench.point_key(3.3, 1e-3, 16)] == pytest.approx(0.8 * (1 + 442 / 210), abs=1e-6)
     gain0 = 1 + 442 / 224
     assert values[model_bench.point_key(3.3, 41e-3, 0)] == pytest.approx((0.8 - 0.01 * 0.04) * gain0, abs=1e-6)
     assert values[model_bench.point_key(3.3, 0.1e-3, 0)] == pytest.approx((0.8 + 0.1 * 0.9e-3) * gain0, abs=1e-6)
     assert values[model_bench.point_key(3.6, 1e-3, 0)] == pytest.approx((0.8 + 0.001 * 0.3) * gain0, abs=1e-6)
+
+
+# MODEL CURRENT LIMIT AND SOFT START
+# HIGH regulates at 3.0 V, so the loop is still railed at 2.45 V and the limit alone sets the enable
+# time. The 1 mA load eases off below 0.1 V, which shortens these times by under 0.1 %.
+HIGH = dict(IDEAL, R1_OHM=572.0)
+FLAT = {"LIMITED": 1, "ILIM_A": 0.05, "ILIM_SHORT_A": 0.05, "FOLD_LOW_V": 0.3, "FOLD_HIGH_V": 1.1,
+        "RAMP_START_A": 0.05, "RAMP_SLOPE_A_PER_S": 0.0, "RAMP_DELAY_S": 0.0}
+ONE_POINT = [(3.3, 1e-3, 16)]
+
+
+def test_model_enable_at_a_flat_limit(tmp_path):
+    # 1 uF to 2.45 V at 49 mA
+    _, enable = run_model(tmp_path, HIGH, ONE_POINT, FLAT)
+    assert enable == pytest.approx(2.45e-6 / 0.049, rel=0.005)
+
+
+def test_model_enable_on_the_ramp(tmp_path):
+    # 10 mA for 20 us, then 0.5 tau^2 + 9 tau = 2270 nC in mA and us: tau = 58.98 us
+    limit = dict(FLAT, ILIM_A=0.2, ILIM_SHORT_A=0.2, RAMP_START_A=0.01, RAMP_SLOPE_A_PER_S=1000.0,
+                 RAMP_DELAY_S=20e-6)
+    _, enable = run_model(tmp_path, HIGH, ONE_POINT, limit)
+    assert enable == pytest.approx(78.98e-6, rel=0.005)
+
+
+def test_model_enable_through_the_fold(tmp_path):
+    # 20 + 80 V mA up to 1 V: 12.5 us x ln(99 / 19), then 1.45 V at 99 mA
+    limit = dict(FLAT, ILIM_A=0.1, ILIM_SHORT_A=0.02, FOLD_LOW_V=0.0, FOLD_HIGH_V=1.0, RAMP_START_A=0.2)
+    _, enable = run_model(tmp_path, HIGH, ONE_POINT, limit)
+    assert enable == pytest.approx(12.5e-6 * math.log(99 / 19) + 1.45e-6 / 0.099, rel=0.005)
+
+
+def test_model_enable_within_headroom(tmp_path):
+    # 10 ohm from 3.3 V less the load's 10 mV: 10 us x ln(3.29 / 0.84)
+    limit = dict(FLAT, ILIM_A=10.0, ILIM_SHORT_A=10.0, RAMP_START_A=10.0)
+    _, enable = run_model(tmp_path, dict(HIGH, RON_PASS_OHM=10.0), ONE_POINT, limit)
+    assert enable == pytest.approx(10e-6 * math.log(3.29 / 0.84), rel=0.005)
+
+
+def test_unlimited_model_enables_at_its_loop_poles(tmp_path):
+    _, enable = run_model(tmp_path, IDEAL, ONE_POINT)
+    assert enable < 10e-6
+
+
+def test_limited_model_keeps_its_regulation(tmp_path):
+    limit = dict(FLAT, ILIM_A=0.126, ILIM_SHORT_A=0.098)
+    values, _ = run_model(tmp_path, IDEAL, [(3.3, 1e-3, 16), (2.5, 50e-3, 16)], limit)
+    assert values[model_bench.point_key(3.3, 1e-3, 16)] == pytest.approx(0.8 * (1 + 442 / 208), abs=1e-6)
+    assert values[model_bench.point_key(2.5, 50e-3, 16)] == pytest.approx(2.5 - 4.0 * 0.05, abs=1e-6)
+
+
+# FOLD-BACK
+def straight_fold(short, full, low, high):
+    return [[0.1 * k, short + (full - short) * min(1.0, max(0.0, (0.1 * k - low) / (high - low)))]
+            for k in range(21)]
+
+
+def test_fold_known_answer_in_either_order():
+    rows = straight_fold(0.09, 0.13, 0.3, 1.1)
+    for order in (rows, rows[::-1]):
+        fold = model_bench.fold_fit(order)
+        assert fold["short"] == pytest.approx(0.09)
+        assert fold["full"] == pytest.approx(0.13)
+        assert fold["low"] == pytest.approx(0.3, abs=1e-9)
+        assert fold["high"] == pytest.approx(1.1, abs=1e-9)
+
+
+def test_fold_of_the_transistors():
+    # 25 % at 0.2962 V and 75 % at 0.7251 V in the typical schematic's sweep
+    fold = model_bench.fold_fit(read_columns(os.path.join(CASES, "model_fold.dat"), ncols=2))
+    assert fold["short"] == pytest.approx(98.551e-3, rel=1e-4)
+    assert fold["full"] == pytest.approx(126.442e-3, rel=1e-4)
+    assert fold["low"] == pytest.approx(0.0817, abs=2e-4)
+    assert fold["high"] == pytest.approx(0.9395, abs=2e-4)
+
+
+@pytest.mark.parametrize("rows", [
+    straight_fold(0.13, 0.09, 0.3, 1.1),                   # rising with VOUT short: no fold-back
+    [[v, -i] for v, i in straight_fold(0.09, 0.13, 0.3, 1.1)],
+    straight_fold(0.09, 0.13, 0.3, 1.1)[:11],             # stops at 1.0 V
+    straight_fold(0.09, 0.13, 0.3, 1.1)[:2],
+    [[v, math.nan if k == 5 else i] for k, (v, i) in enumerate(straight_fold(0.09, 0.13, 0.3, 1.1))],
+])
+def test_fold_garbled_fails(rows):
+    with pytest.raises(model_bench.BenchError):
+        model_bench.fold_fit(rows)
+
+
+# ENABLE TIME
+def enable_waveforms(vin=3.3, good_at=95e-6):
+    times = [k * 0.5e-6 for k in range(401)]
+    en = [min(vin, max(0.0, vin * (t - 5e-6) / 1e-6)) for t in times]
+    vout = [min(2.5, max(0.0, 2.45 * (t - 5e-6) / (good_at - 5e-6))) for t in times]
+    return times, en, vout
+
+
+def test_enable_time_known_answer():
+    times, en, vout = enable_waveforms()
+    enabled, good = model_bench.enable_time(times, en, vout, 3.3)
+    assert enabled == pytest.approx(5.5e-6)
+    assert good == pytest.approx(95e-6)
+
+
+def test_enable_time_ignores_vout_before_en():
+    times, en, vout = enable_waveforms()
+    vout[2] = 2.6
+    _, good = model_bench.enable_time(times, en, vout, 3.3)
+    assert good == pytest.approx(95e-6)
+
+
+def test_enable_time_falling_en_fails():
+    times, en, vout = enable_waveforms()
+    with pytest.raises(model_bench.BenchError):
+        model_bench.enable_time(times, en[::-1], vout, 3.3)
+
+
+def test_enable_time_without_start_fails():
+    times, en, _ = enable_waveforms()
+    with pytest.raises(model_bench.BenchError):
+        model_bench.enable_time(times, en, [2.4] * len(times), 3.3)
+
+
+def test_enable_error_either_side():
+    assert model_bench.enable_error(90e-6, 100e-6) == pytest.approx(10.0)
+    assert model_bench.enable_error(110e-6, 100e-6) == pytest.approx(10.0)
+    assert model_bench.enable_error(100e-6, 90e-6) == pytest.approx(100 / 9)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.enable_error(90e-6, 0.0)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.enable_error(math.nan, 100e-6)
+
+
+# SOFT-START RAMP
+def ramp_waveform(start=0.02, slope=500.0, delay=30e-6, enabled=5.5e-6, full=0.125):
+    """Pass current of the held copy: none before EN, a dip to the start value, then the line."""
+    times = [k * 0.5e-6 for k in range(601)]
+    current = []
+    for t in times:
+        since = t - enabled
+        if since < 0.3e-6:
+            current.append(0.0)
+        elif since < 1e-6:
+            current.append(start * 1.05)
+        else:
+            current.append(min(full, start + slope * max(0.0, since - delay)))
+    return times, current
+
+
+def test_ramp_known_answer():
+    times, current = ramp_waveform()
+    start, slope, delay = model_bench.ramp_fit(times, current, 5.5e-6, 0.125)
+    assert start == pytest.approx(0.02)
+    assert slope == pytest.approx(500.0, rel=1e-6)
+    assert delay == pytest.approx(30e-6, rel=1e-6)
+
+
+def test_ramp_rising_from_enable():
+    # The line already above the start value as EN rises: a negative delay
+    times, current = ramp_waveform(delay=-10e-6)
+    start, slope, delay = model_bench.ramp_fit(times, current, 5.5e-6, 0.125)
+    assert slope == pytest.approx(500.0, rel=1e-6)
+    assert start + slope * (20e-6 - delay) == pytest.approx(0.02 + 500.0 * 30e-6, rel=1e-6)
+
+
+@pytest.mark.parametrize("change", ["negative", "short", "flat", "late"])
+def test_ramp_garbled_fails(change):
+    times, current = ramp_waveform()
+    enabled = 5.5e-6
+    if change == "negative":
+        current = [-i for i in current]
+    elif change == "short":
+        times, current = times[:150], current[:150]
+    elif change == "flat":
+        current = [0.02 if t > enabled + 0.3e-6 else 0.0 for t in times]
+    elif change == "late":
+        enabled = 400e-6
+    with pytest.raises(model_bench.BenchError):
+        model_bench.ramp_fit(times, current, enabled, 0.125)
+
+
+# MODEL ENABLE FILE
+def test_enable_file_known_answer():
+    assert model_bench.read_enable(os.path.join(CASES, "model_enable.txt")) == pytest.approx(89.1e-6)
+
+
+@pytest.mark.parametrize("name", ["model_enable_twice.txt", "model_enable_garbled.txt",
+                                  "model_enable_negative.txt", "model_enable_absent.txt"])
+def test_enable_file_bad_fails(name):
+    with pytest.raises(DataError):
+        model_bench.read_enable(os.path.join(CASES, name))
+
+
+# PARAMETER FILE
+def test_parameter_file_holds_both_macros(tmp_path):
+    path = tmp_path / "model_params.svh"
+    model_bench.write_parameters(str(path), {"VREF_V": 0.8, "OFFSET_V": 1e-3}, {"LIMITED": 1, "ILIM_A": 0.125},
+                                 "tt")
+    text = path.read_text()
+    assert "`define AR_MODEL_PARAMS \\\n  .VREF_V(0.8), \\\n  .OFFSET_V(0.001)\n" in text
+    assert "`define AR_MODEL_LIMIT_PARAMS \\\n  .LIMITED(1), \\\n  .ILIM_A(0.125)\n" in text
+
+
+def test_limit_parameters_from_measurements():
+    fold = {"short": 0.098, "full": 0.126, "low": 0.08, "high": 0.94}
+    limit = model_bench.limit_parameters(fold, (0.017, 530.0, 28e-6))
+    assert limit == {"LIMITED": 1, "ILIM_A": 0.126, "ILIM_SHORT_A": 0.098, "FOLD_LOW_V": 0.08,
+                     "FOLD_HIGH_V": 0.94, "RAMP_START_A": 0.017, "RAMP_SLOPE_A_PER_S": 530.0,
+                     "RAMP_DELAY_S": 28e-6}

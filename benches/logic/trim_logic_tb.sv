@@ -8,6 +8,7 @@ module trim_logic_tb;
   localparam real LSB_V = 100.0e-6;
   localparam real CALIBRATION_V = 0.05;   // die offset step that measures the gain at a code
   localparam real SETTLE_NS = 30.0e3;
+  localparam real START_NS = 1.0e6;      // the soft start may take up to 1 ms, the enable_time row's limit
   localparam int  AVERAGE_STEPS = 2000;   // 40 us of model steps
   localparam int  SOLVE_LIMIT = 200;      // clock cycles
   localparam int  NONE = -1;              // no neighbour
@@ -20,7 +21,7 @@ module trim_logic_tb;
   logic [4:0] trim = 5'd16;
   logic       en = 1'b0;
 
-  ar_model #(`AR_MODEL_PARAMS) model (
+  ar_model #(`AR_MODEL_PARAMS, `AR_MODEL_LIMIT_PARAMS) model (
     .vin(vin), .iload(iload), .trim(trim), .en(en), .die_offset_v(die_offset), .vout(vout));
 
   // SOLVER
@@ -159,6 +160,7 @@ module trim_logic_tb;
     run_case("dead_die", 1'b0, 16, 0.0, 0, NONE, 1'b1);
 
     en = 1'b1;
+    #(START_NS);
     calibrate(0);
     calibrate(16);
     calibrate(31);
