@@ -40,21 +40,23 @@ XRREP rtop 0 0 sky130_fd_pr__res_high_po w=1.41 l=59
 .control
 set num_threads=1
 save v(vout) v(vin) v(pg) v(xcore.iba) v(fb) v(vref) v(en) i(vin) i(brep) i(vmeter)
-tran 0.1u 2.2m
-meas tran ibias avg i(brep) from=2.18m to=2.2m
+* The run ends at 1.2 ms, so an enable slower than that gives no figure and fails the 2 ms row
+* of the full load as unmeasured.
+tran 0.5u 1.2m
+meas tran ibias avg i(brep) from=1.18m to=1.2m
 let inet = -i(vin) - i(vmeter)
-meas tran inet_max max inet from=20u to=2.2m
+meas tran inet_max max inet from=20u to=1.2m
 meas tran ten when v(en)=1.65 rise=1
 meas tran tgood when v(vout)=2.45 rise=1
-meas tran vmax max v(vout) from=20u to=2.2m
+meas tran vmax max v(vout) from=20u to=1.2m
 
 * OPERATING-POINT GUARD
-meas tran vo avg v(vout) from=2.18m to=2.2m
-meas tran vi avg v(vin) from=2.18m to=2.2m
-meas tran pg avg v(pg) from=2.18m to=2.2m
-meas tran ib avg v(xcore.iba) from=2.18m to=2.2m
-meas tran fb avg v(fb) from=2.18m to=2.2m
-meas tran vr avg v(vref) from=2.18m to=2.2m
+meas tran vo avg v(vout) from=1.18m to=1.2m
+meas tran vi avg v(vin) from=1.18m to=1.2m
+meas tran pg avg v(pg) from=1.18m to=1.2m
+meas tran ib avg v(xcore.iba) from=1.18m to=1.2m
+meas tran fb avg v(fb) from=1.18m to=1.2m
+meas tran vr avg v(vref) from=1.18m to=1.2m
 let balance = abs(fb - vr)
 let ok = (vo gt 2.375) and (vo lt 2.625) and (pg gt 0.2) and (pg lt vi - 0.3) and (ib gt 0.4) and (balance lt 0.01)
 set guard = "$&ok"

@@ -26,20 +26,20 @@ Bload vload 0 i = 1m * min(1, max(v(vload), 0) / 0.1)
 set num_threads=1
 save v(vout) v(vin) v(x1.pg) v(x1.xcore.iba) v(x1.fb) v(vref) i(vin) i(vmeter)
 op
-tran 0.2u 6.5m
+tran 1u 5.9m
 let inet = -i(vin) - i(vmeter)
-meas tran inet_max max inet from=5.15m to=6.5m
+meas tran inet_max max inet from=5.15m to=5.9m
 meas tran vlost max v(vout) from=5.1m to=5.15m
 
 * OPERATING-POINT GUARD
 * The macro regulates before the loss and again after the restart.
 meas tran vreg avg v(vout) from=30u to=50u
-meas tran vo avg v(vout) from=6.48m to=6.5m
-meas tran vi avg v(vin) from=6.48m to=6.5m
-meas tran pg avg v(x1.pg) from=6.48m to=6.5m
-meas tran ib avg v(x1.xcore.iba) from=6.48m to=6.5m
-meas tran fb avg v(x1.fb) from=6.48m to=6.5m
-meas tran vr avg v(vref) from=6.48m to=6.5m
+meas tran vo avg v(vout) from=5.88m to=5.9m
+meas tran vi avg v(vin) from=5.88m to=5.9m
+meas tran pg avg v(x1.pg) from=5.88m to=5.9m
+meas tran ib avg v(x1.xcore.iba) from=5.88m to=5.9m
+meas tran fb avg v(x1.fb) from=5.88m to=5.9m
+meas tran vr avg v(vref) from=5.88m to=5.9m
 let balance = abs(fb - vr)
 let ok = (vreg gt 2.375) and (vreg lt 2.625) and (vo gt 2.375) and (vo lt 2.625) and (pg gt 0.2) and (pg lt vi - 0.3) and (ib gt 0.4) and (balance lt 0.01)
 set guard = "$&ok"

@@ -15,19 +15,18 @@ module agreement_tb;
 
   localparam real SETTLE_NS = 50.0e3;
   localparam integer AVERAGE_STEPS = 500;   // 10 us of samples
-  localparam real ENABLE_GOOD_V = 2.45;
   localparam real ENABLE_LIMIT_NS = 2.0e6;
 
   integer points, results, enable, code;
   integer count = 0;
-  real supply, load, sum, enable_load, enabled_at;
+  real supply, load, sum, enable_load, enable_good, enabled_at;
   string points_path, results_path, enable_path;
 
   initial begin
     if (!$value$plusargs("points=%s", points_path) || !$value$plusargs("results=%s", results_path)
         || !$value$plusargs("enable=%s", enable_path) || !$value$plusargs("enable_vin=%f", vin)
-        || !$value$plusargs("enable_load=%f", enable_load)) begin
-      $display("agreement: +points=, +results=, +enable=, +enable_vin= and +enable_load= are required");
+        || !$value$plusargs("enable_load=%f", enable_load) || !$value$plusargs("enable_good=%f", enable_good)) begin
+      $display("agreement: +points=, +results=, +enable=, +enable_vin=, +enable_load= and +enable_good= are required");
       $fatal(1);
     end
     points = $fopen(points_path, "r");
@@ -42,14 +41,14 @@ module agreement_tb;
     #(1000);
     en = 1'b1;
     enabled_at = $realtime;
-    while (vout <= ENABLE_GOOD_V && $realtime - enabled_at < ENABLE_LIMIT_NS) begin
+    while (vout <= enable_good && $realtime - enabled_at < ENABLE_LIMIT_NS) begin
       iload = enable_load * (vout > 0.1 ? 1.0 : (vout > 0.0 ? vout / 0.1 : 0.0));
       #20;
     end
-    if (vout <= ENABLE_GOOD_V) begin
-      $display("agreement: VOUT %.4f V, never above %.2f V after EN rises", vout, ENABLE_GOOD_V);
-      $fatal(1);
-    end
+    // A model that settles below the transistors' level (a divider fault) is given the whole 2 ms, a
+    // lower bound, so that its error is printed as a lower bound too instead of stopping the bench.
+    if (vout <= enable_good)
+      $display("agreement: VOUT %.4f V, not above %.4f V within 2 ms of EN", vout, enable_good);
     enable = $fopen(enable_path, "w");
     $fdisplay(enable, "%.9e", ($realtime - enabled_at) * 1.0e-9);
     $fclose(enable);

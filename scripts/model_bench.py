@@ -22,7 +22,11 @@ LIMIT_VOUT = 2.0
 FOLD_LEVELS = (0.25, 0.75)
 ENABLE_AT = 5e-6
 ENABLE_STOP = 300e-6
-ENABLE_GOOD = 2.45
+# The enable ends where VOUT is within 2 % of its settled value on each side, so that a die that
+# settles off 2.5 V (a trim fault) still compares instead of stopping the bench.
+ENABLE_SHARE = 0.98
+SETTLED_WINDOW = 20e-6
+SETTLED_SPREAD = 0.01
 START_WINDOW = (1e-6, 10e-6)
 RAMP_WINDOW = (0.4, 0.75)
 RAMP_POINTS = 5
@@ -245,15 +249,19 @@ def fold_fit(rows):
 
 
 def enable_time(times, en, vout, vin):
-    """(EN crossing VIN/2 rising, then VOUT rising above ENABLE_GOOD), interpolated, in seconds."""
+    """(EN crossing VIN/2 rising, VOUT rising through ENABLE_SHARE of its settled value, that level)."""
     enabled = crossing(times, en, vin / 2.0)
     if enabled is None:
         raise BenchError("EN never rises through VIN/2")
+    tail = [v for t, v in zip(times, vout) if t >= times[-1] - SETTLED_WINDOW]
+    if max(tail) - min(tail) > SETTLED_SPREAD:
+        raise BenchError(f"VOUT moves {max(tail) - min(tail):.4f} V over the last {SETTLED_WINDOW * 1e6:g} us")
+    level = ENABLE_SHARE * sum(tail) / len(tail)
     first = next(k for k, t in enumerate(times) if t >= enabled)
-    good = crossing(times, vout, ENABLE_GOOD, first)
+    good = crossing(times, vout, level, first)
     if good is None:
-        raise BenchError(f"VOUT never reaches {ENABLE_GOOD} V after EN rises")
-    return enabled, good
+        raise BenchError(f"VOUT never rises through {level:.4f} V after EN rises")
+    return enabled, good, level
 
 
 def ramp_fit(times, current, enabled, full):
@@ -469,8 +477,8 @@ def write_parameters(path, parameters, limit, corner):
         handle.write(macro("AR_MODEL_LIMIT_PARAMS", limit))
 
 
-def run_model(folder, points, enable_vin):
-    """({(vin, load, code): settled VOUT}, enable time in seconds) of the model."""
+def run_model(folder, points, enable_vin, enable_good):
+    """({(vin, load, code): settled VOUT}, time from EN to VOUT above enable_good in seconds) of the model."""
     with open(os.path.join(folder, "points.txt"), "w") as handle:
         for supply, load, code in points:
             handle.write(f"{supply:.4f} {load:.6e} {code}\n")
@@ -479,7 +487,7 @@ def run_model(folder, points, enable_vin):
     steps = [["iverilog", "-g2012", "-I", folder, "-o", compiled] + [os.path.join(root, s) for s in MODEL_SOURCES],
              ["vvp", "-n", compiled, f"+points={os.path.join(folder, 'points.txt')}",
               f"+results={os.path.join(folder, 'results.txt')}", f"+enable={os.path.join(folder, 'enable.txt')}",
-              f"+enable_vin={enable_vin:.4f}", f"+enable_load={ROW_LOAD:.6e}"]]
+              f"+enable_vin={enable_vin:.4f}", f"+enable_load={ROW_LOAD:.6e}", f"+enable_good={enable_good:.6f}"]]
     with open(os.path.join(folder, "model.log"), "w") as log:
         for step in steps:
             done = subprocess.run(step, cwd=folder, stdout=log, stderr=subprocess.STDOUT, timeout=600)
@@ -540,7 +548,7 @@ def run(folder, header, netlist, vin, temp, corner):
     loop = measure_loop(folder, header, netlist, vin)
     noise = measure_noise(folder, header, netlist, nets, vin, temp)
     times, en, vout, held = measure_start(folder, header, netlist, vin)
-    enabled, good = enable_time(times, en, vout, vin)
+    enabled, good, enable_level = enable_time(times, en, vout, vin)
     ramp = ramp_fit(times, held, enabled, fold["full"])
     parameters = model_parameters(divider, offsets, ron_pass, loop, noise, vin)
     limit = limit_parameters(fold, ramp)
@@ -552,7 +560,7 @@ def run(folder, header, netlist, vin, temp, corner):
     points = row_points + extra_points
     transistors = {point_key(*p): v for p, v in transistor_points(folder, header, netlist, nets, vin,
                                                                    points).items()}
-    model, model_enable = run_model(folder, points, vin)
+    model, model_enable = run_model(folder, points, vin, enable_level)
 
     worst, (_, _, worst_code) = largest_error(model, transistors, [point_key(*p) for p in row_points])
     print(f"max_err_mv = {worst:.4f}")

@@ -105,14 +105,14 @@ def test_results_file_absent_fails(tmp_path):
 
 
 # MODEL EQUATIONS
-def run_model(tmp_path, parameters, points, limit=None, vin=3.3):
+def run_model(tmp_path, parameters, points, limit=None, vin=3.3, enable_good=2.45):
     """(settled VOUT at each point, enable time) of the model with these parameters."""
     model_bench.write_parameters(str(tmp_path / "model_params.svh"), parameters, limit or {"LIMITED": 0},
                                  "nokit-test")
     cwd = os.getcwd()
     os.chdir(ROOT)
     try:
-        return model_bench.run_model(str(tmp_path), points, vin)
+        return model_bench.run_model(str(tmp_path), points, vin, enable_good)
     finally:
         os.chdir(cwd)
 
@@ -242,15 +242,32 @@ def enable_waveforms(vin=3.3, good_at=95e-6):
 
 def test_enable_time_known_answer():
     times, en, vout = enable_waveforms()
-    enabled, good = model_bench.enable_time(times, en, vout, 3.3)
+    enabled, good, level = model_bench.enable_time(times, en, vout, 3.3)
     assert enabled == pytest.approx(5.5e-6)
     assert good == pytest.approx(95e-6)
+    assert level == pytest.approx(2.45, abs=1e-9)
+
+
+def test_enable_time_follows_a_die_settled_low():
+    # a die that settles at 2.435 V (a trim fault) ends its enable at 98 % of that, not at 2.45 V
+    times, en, _ = enable_waveforms()
+    vout = [min(2.435, max(0.0, 2.435 * (t - 5e-6) / 100e-6)) for t in times]
+    _, good, level = model_bench.enable_time(times, en, vout, 3.3)
+    assert level == pytest.approx(0.98 * 2.435, abs=1e-9)
+    assert good == pytest.approx(103e-6, rel=1e-6)
+
+
+def test_enable_time_unsettled_fails():
+    times, en, _ = enable_waveforms()
+    vout = [2.5 * t / times[-1] for t in times]
+    with pytest.raises(model_bench.BenchError, match="moves"):
+        model_bench.enable_time(times, en, vout, 3.3)
 
 
 def test_enable_time_ignores_vout_before_en():
     times, en, vout = enable_waveforms()
     vout[2] = 2.6
-    _, good = model_bench.enable_time(times, en, vout, 3.3)
+    _, good, _ = model_bench.enable_time(times, en, vout, 3.3)
     assert good == pytest.approx(95e-6)
 
 
