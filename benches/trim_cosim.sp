@@ -1,11 +1,13 @@
 ARMOR-RAIL trim by the tester task through d_cosim, 1 mA at 27 C
 .include ip/armor_rail.spice
-.param iload=1m esr=10m
+.param iload=1m esr=10m vref_offset=0
 
 * SUPPLY AND PINS
 Vin vin 0 dc {vdd}
 Ren vin en 1k
-Vref vrefsrc 0 dc 0.8
+* A reference offset moves the die far from code 16, so the task must solve a far code and read it
+* settled.
+Vref vrefsrc 0 dc {0.8 + vref_offset}
 Rref vrefsrc vref 10k
 
 * MACRO AND LOAD
