@@ -89,11 +89,21 @@ open segment's weight and each closed switch's on-resistance, all measured by th
 corner. Each closed switch is about 1 % of its segment at tt (3.8 to 62 ohm against 380 ohm to 6.1
 kohm), and leaving them out puts the model 1.3 mV above the transistors at code 16 and 3.0 mV above at
 code 31 (computed from the tt parameters), which would use the whole 3 mV limit. With the switches in
-R2, the model bench in `signoff run` reads 0.0325 mV at tt, 0.0349 mV at slow and 0.0491 mV at fast
-over the 32 codes at 1 mA (limit 3 mV), the model against the extracted ar_core with the schematic
-ar_pass. The planted fault swapped_segments crosses the gates of two segments' switches
+R2, the model bench in `signoff run` reads 0.0507 mV at tt, 0.0623 mV at slow and 0.0696 mV at fast
+over the 32 codes at 1 mA (limit 3 mV), the model against the extracted ar_core and ar_limit with the
+schematic ar_pass. Before the limiter went in it read 0.0325 to 0.0491 mV. The difference is the model's
+seeded noise, which now lands on other steps because the testbench runs an enable first. The planted fault swapped_segments crosses the gates of two segments' switches
 in ar_divider and gave 200.3 mV in a run of the model bench on a patched copy.
 
+- The model's limit is the lesser of a ramp and a straight fold from the limit at VOUT = 0 to the
+  limit at 2.0 V, both measured at the corner by the model bench. A ramp fitted as one straight line
+  from EN came out 16 to 30 % fast, because the transistors' limit stays flat for 9 to 67 us before it
+  climbs, so the ramp is a held start value, a delay and a slope. The model's enable time is then within
+  2.2 % (tt), 0.04 % (slow) and 8.0 % (fast) of the transistors' (own row model_enable_time).
+- The enable time of the model bench ends at 98 % of each side's settled VOUT, not at 2.45 V. With the
+  planted fault swapped_segments the die settles near 2.44 V, and a fixed 2.45 V stopped the bench
+  instead of letting model_agreement fail; the model now gets the transistors' level, and a model that
+  never reaches it in 2 ms is given 2 ms, a lower bound.
 - The noise density came from a .noise run whose raw file ngspice wrote in binary, which the reader of
   ASCII raw files refused. The bench sets filetype=ascii before the noise analysis.
 - The amplifier's input for a given load (its offset with the loop broken at FBA) was first found with
@@ -133,6 +143,15 @@ Trim solver and tester task
   us plus 9 us a code the ten mismatch samples at tt read the same as with 150 us, and with 40 us alone
   the fall from code 16 to 8 read 13 mV high. The model never slews, so its harness needs only 20 us plus
   0.5 us a code, and the Icarus stand-in of the d_cosim die falls at 1 mV/us to catch the slow fall.
+- With the limiter in, the ten mismatch samples of trim_cosim drew new offsets, all within about 6 mV of
+  2.5 V before trim. The solver's planted sign error then moved each die by one code the wrong way, the
+  neighbour check brought it back to code 16, and the fault went uncaught. The deck now also trims a die
+  whose reference sits 30 mV high (own row trimmed_cosim_far, code 4 at tt), which reaches a far code on
+  the transistors and reads it settled. The sign error sends that die to code 28, where the verify
+  window rejects it.
+- The harnesses on the model (tester/model_die.sv and the solver's bench) now run the model with its
+  limit and soft start, so each waits 1 ms after EN, the enable_time row's limit, before its first
+  reading.
 
 Current limit and soft start
 ----------------------------
@@ -310,6 +329,27 @@ stability     gain_margin_db, least             32.1        42.7       43.8     
 psrr          psrr_1k_db                        78.4        42.6       56.2       96.3        57.2 to 70.0      at least 30
 psrr          psrr_100k_db                      64.5        43.3       55.8       63.5        53.6 to 66.1
 ============  ================================  ==========  =========  =========  ==========  ================  =================
+
+Limiter
+~~~~~~~
+
+The table above was run before the current limit went in. The limiter's rows were run at the same four
+crossings after it went in (``make crossings``, schematic netlists, every row of that configuration met);
+the sign-off column is the schematic run of the same benches at tt, slow and fast at -40 and 125 C. The
+reference is a voltage over res_high_po, so the resistors set the limit's spread: fast transistors with
+high resistors give the lowest limit and slow transistors with low resistors the highest.
+
+==============  ===============================  ==========  =========  =========  ==========  ================  ==============
+bench           figure                           ss_hv_cold  ff_lv_hot  ss_rc_low  ff_rc_high  sign-off corners  limit
+==============  ===============================  ==========  =========  =========  ==========  ================  ==============
+limit           ilim_ma (both supplies)          109 to 113  148.5      161.6      107 to 111  112.6 to 155.0    75 to 250
+short           ishort_ma (50 mohm)              83.1        129.9      121.6      86.9        85.8 to 126.1     at most 150
+short           vpeak_v after the short          2.4991      2.5030     2.4974     2.5045      2.4981 to 2.5050  at most 2.6
+short           ripple_mv (1 ohm)                0.0         0.0        0.0        0.00001     0.0 to 0.00001    at most 10
+enable_start    inrush_ma (1 mA)                 36.3        59.7       52.2       42.7        35.3 to 64.4      at most 100
+enable_start    enable_us (1 mA)                 137.5       57.2       92.0       85.1        56.0 to 140.9     at most 1000
+restart         restart_ma                       36.4        56.8       52.2       42.2        35.4 to 62.0      at most 100
+==============  ===============================  ==========  =========  =========  ==========  ================  ==============
 
 Blocks
 ~~~~~~
