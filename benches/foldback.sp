@@ -14,12 +14,12 @@ Rt3 t3 0 1k
 Rt4 vin t4 1k
 
 * MACRO AND LOAD
-* The load resistance falls from 250 ohm to 10 mohm over 8 ms on a logarithmic scale, slowly
-* enough that the output capacitor carries under 1 mA of the current.
+* The load resistance falls from 250 ohm to 10 mohm over 25 ms on a logarithmic scale, slowly
+* enough that the output capacitor carries under 1 mA of the current while the limit holds.
 x1 vin vout 0 vref en t0 t1 t2 t3 t4 armor_rail
 Cout vout vesr 1u
 Resr vesr 0 {esr}
-Bload vout 0 i = v(vout) / (250 * exp(-time / 8m * ln(25000)))
+Bload vout 0 i = v(vout) / (250 * exp(-time / 25m * ln(25000)))
 
 .control
 set num_threads=1
@@ -35,11 +35,11 @@ let balance = abs(v(x1.fb) - v(vref))
 let ok = (vo gt 2.375) and (vo lt 2.625) and (pg gt 0.2) and (pg lt vi - 0.3) and (ib gt 0.4) and (balance lt 0.01)
 set guard = "$&ok"
 echo "op point: VOUT $&vo V, PG $&pg V, bias node $&ib V, FB less REF $&balance V"
-tran 1u 8m
-let iout = v(vout) / (250 * exp(-time / 8m * ln(25000)))
+tran 2u 25m
+let iout = v(vout) / (250 * exp(-time / 25m * ln(25000)))
 meas tran ipeak max iout
-meas tran vend avg v(vout) from=7.9m to=8m
-meas tran iend avg iout from=7.9m to=8m
+meas tran vend avg v(vout) from=24.9m to=25m
+meas tran iend avg iout from=24.9m to=25m
 let ipeak_ma = 1000 * ipeak
 let iend_ma = 1000 * iend
 if $guard > 0

@@ -185,7 +185,8 @@ nothing for mismatch. A trial deck of the bias with three candidate references, 
 The diode's gate voltage stays near 1.0 V because the bias rises with temperature as the diode's
 threshold falls, so the follower's current has little more spread than the resistor. The reference is
 that follower. Its fold-back is a second resistor that a native switch, gated by VOUTS, brings in between
-VOUT of about 0.3 and 1.1 V. That draws nothing from VOUT, since VOUTS only drives a gate.
+VOUT of about 0.1 and 1.0 V (foldback bench at tt, extracted limiter). That draws nothing from VOUT,
+since VOUTS only drives a gate.
 
 The soft start first looked like a separate ramp current compared against the reference, but then the
 fold-back would lift the limit as VOUT rises, and the charge current would jump at the end of the ramp.
@@ -199,15 +200,18 @@ fast, -40 C it still held 0.53 V when VIN returned. The restart drew 83 mA again
 enable (restart bench, schematic). The reset gate is now pulled up by EN low and, while VIN returns
 before the bias runs, by 1 pF from VIN; once the bias runs a quarter-unit sink holds it at GND and no
 current flows. The ramp is empty again by VIN = 1.4 V, and the restart draws 35 to 62 mA over the
-corners, no more than a first enable.
+corners, no more than a first enable (restart bench, on the schematic and on the extracted limiter
+alike).
 
 The sense finger is one tenth the width of the array's fingers, so it does not scale exactly. The
-pass_dc block bench reads a ratio of 1150 at slow, 1350 at tt and 1410 at fast with VSG = 1.3 V and the
-drain at VOUT. Every limit figure includes it.
+pass_dc block bench (schematic) reads a ratio of 1150 at slow, 1350 at tt and 1410 at fast with
+VSG = 1.3 V and the drain at VOUT, against the 1500 planned. Every limit figure includes it.
 
 On the schematic the limit with VOUT held at 2.0 V is 112 to 155 mA, and the short draws 86 to 126 mA at
 0.24 to 0.45 W in the pass (limit and short benches). The limit loop settles within about 0.5 us of a
-short with a 20 % overshoot and shows no ripple into 1 ohm. When a short is removed, VOUT returns to
+short with a 20 % overshoot (short bench at slow, -40 C, 1 ohm, schematic) and shows no ripple into
+1 ohm. Below the trip the limiter's comparator node sits at VIN, so its pull-up has no VSG; at 60 mA it
+drives at most 0.12 nA into PG (own row limit_off, fast, 125 C, extracted limiter). When a short is removed, VOUT returns to
 2.5 V without overshoot, because Cff carries the fast rise of VOUT straight to FB and the amplifier leaves
 its rail before VOUT arrives.
 
@@ -226,7 +230,14 @@ Simulator traps
 - The fully-on trim switch (xs4 at code 16) gives NaN channel noise. The noise script replaces its
   channel term with 4kT gds through the transfer impedance that the bench measures, and names it.
   The limiter's fold-back switch, a native device in deep triode with VOUTS on its gate, does the same
-  at slow, so the noise bench injects across it and across the ramp device too.
+  at slow, which voided the noise bench and the model bench's noise step there. Both now inject across
+  it and across the ramp device too.
+- The foldback bench first swept its load resistance over 8 ms, fast enough that the output capacitor
+  carried about 3 mA while the limit held, so the curve read the limit 1.5 mA high. It now sweeps over
+  25 ms, under 1 mA.
+- The first whole sign-off run with the limiter took 12 minutes, most of it in the enable and restart
+  runs at 0.1 and 0.2 us steps over 2.2 and 6.5 ms. Their steps are now 0.5 and 1 us and their runs
+  1.2 and 5.9 ms, with the same figures within 0.5 %.
 - `.subckt` instance parameters break the native device's model ("undefined parameter swx_nrds"), so
   sizes are literal numbers.
 - signoff renames the drawn core's inner nets (xcore.xdiv.seg16 becomes xcore.xdiv_seg16) only when the

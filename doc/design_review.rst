@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before any circuit was drawn, and a second time later, by reviewers who had only
 the specification and the plan. Each finding below is a case they worked by hand. The table gives our fix
 and the test or run that covers it, by bench name in signoff/armor_rail.toml. The figures quoted come from
-`signoff run signoff/armor_rail.toml` on the schematic netlists.
+`signoff run signoff/armor_rail.toml` on the schematic netlists unless an entry names another run.
 
 First review
 ------------
@@ -185,17 +185,20 @@ These are its findings.
      - test or run
    * - M1
      - No current limit. VOUT shorted through 50 mohm drew 0.39 to 0.82 A for as long as the short
-       lasted (2.9 W at fast, -40 C), and every enable drew 0.28 to 0.83 A into 1 uF.
+       lasted (2.9 W at fast, -40 C; the review's short deck on the extracted core), and every enable
+       drew 0.28 to 0.83 A into 1 uF (enable_start, extracted core).
      - a shorted sensor supply pin dissipates watts
      - ar_limit: a 5 um sense finger in the pass array with its drain held at VOUT, compared with a
        reference from the bias that folds back with VOUT and ramps up after EN rises; above the
        limit it pulls PG towards VIN.
      - own rows current_limit, short_circuit, short_recovery, short_recovery_vout, limit_ripple,
        enable_inrush, enable_time, enable_peak_vout and enable_full_load at every corner, -40 and
-       125 C; planted fault limit_sense_ratio (the sense mirror's ratio doubled) fails current_limit.
+       125 C; own row limit_off (the limiter's current into PG at 60 mA); planted fault
+       limit_sense_ratio (the sense mirror's finger counts swapped, four times the ratio) fails
+       current_limit.
    * - M2
      - VIN lost under a charged output sends 0.61 A out of the VIN pin through the pass and its
-       drain-well diode.
+       drain-well diode (the review's VIN-loss deck on the extracted core, tt, 1 us fall).
      - supply loss dumps charge into VIN
      - Switched pass well and a VIN-against-VOUT comparator, with the pass array drawn.
      - not built yet; it comes with the drawn pass array.
@@ -243,13 +246,14 @@ One reviewer worked cases through the protection and reverse-blocking plan by ha
      - restart inrush up to 2.5 times the target
      - The ramp empties through its charge device's drain junction into the collapsed VIN well, and
        a 1 pF capacitor from VIN lifts the reset gate while VIN returns, before the bias runs. The
-       junction alone left 0.53 V on the ramp at fast, -40 C, and the restart drew 83 mA.
+       junction alone left 0.53 V on the ramp at fast, -40 C, and the restart drew 83 mA (restart
+       bench, schematic).
      - own row restart_inrush at every corner, -40 and 125 C.
    * - B4
      - A flat 250 mA limit dissipates 0.9 W in a sustained short at 3.6 V, which puts the junction
        near 165 C at 125 C ambient.
      - a short outlasts the device's rating
-     - Fold-back to 86 to 126 mA with VOUT at 0 V on the schematic, about 0.45 W at most; the
+     - Fold-back to 86 to 126 mA with VOUT at 0 V (short bench, schematic), 0.45 W at most; the
        datasheet states the dissipation, and thermal shutdown is later work.
      - own rows short_circuit (at most 150 mA) and enable_full_load (an enable into 50 mA of constant
        current completes); the short bench prints pdiss_w.

@@ -20,8 +20,8 @@ XMFA join IBL refs GND sky130_fd_pr__nfet_05v0_nvt w=20 l=1 nf=1 ad=5.8 as=5.8 p
 XRV refs GND GND sky130_fd_pr__res_high_po w=0.35 l=300 $ floor, with VOUT at 0 V
 
 * FOLD-BACK
-* The native switch follows VOUTS, so the second resistor comes in between VOUT of about 0.3 and
-* 1.1 V and lifts the limit by about a third.
+* The native switch follows VOUTS, so the second resistor comes in between VOUT of about 0.1 and
+* 1.0 V and lifts the limit by about a third.
 XMFB refs VOUTS foldr GND sky130_fd_pr__nfet_05v0_nvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XRF foldr GND GND sky130_fd_pr__res_high_po w=0.35 l=640
 

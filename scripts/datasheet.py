@@ -564,7 +564,7 @@ def render(data):
         "true in dropout. It compares the copy with a reference that a native follower draws from the bias "
         "through a resistor, and pulls the pass gate towards VIN when the copy is the greater. Below that "
         "trip it draws nothing from the pass gate. A native switch that follows VOUT adds a second resistor "
-        "to the reference as VOUT rises from about 0.3 to 1.1 V, so the limit folds back as VOUT falls "
+        "to the reference as VOUT rises from about 0.1 to 1.0 V, so the limit folds back as VOUT falls "
         "into a short. After EN rises the reference climbs with a ramp on a 15 pF MIM capacitor, which "
         "gives the soft start. EN low empties the ramp, and a loss of VIN empties it too, through a junction "
         "that needs no supply.")
@@ -632,7 +632,7 @@ def render(data):
         "so the loop alone sets PG and no row of the specification sees the limiter.")
     add("")
     add("When the load asks for more than the limit, the limiter pulls PG towards VIN and the pass device "
-        "carries the limit while VOUT falls. As VOUT falls below about 1.1 V the limit folds back, and with "
+        "carries the limit while VOUT falls. As VOUT falls below about 1.0 V the limit folds back, and with "
         "VOUT shorted to GND it sits at its floor, which bounds the dissipation of a short. The limit loop "
         "runs from PG through the pass and sense devices and back, not through the output capacitor, and "
         "the short_recovery rows above give VOUT once a short is removed.")

@@ -42,7 +42,8 @@ mirror drains sets the gain near 30 dB above about 100 kHz and leaves the device
 The limiter compares a 5 um sense finger of the pass array, whose drain a common-gate conveyor holds at
 VOUT, with a reference that a native follower makes from the bias diode's gate. That reference spreads
 far less over the corners than the bias itself. A native switch gated by VOUT brings in a second resistor
-above about 0.3 V, so the limit folds back by about a quarter when VOUT is shorted. The ramp device sits
+as VOUT rises from about 0.1 to 1.0 V, so the limit folds back by about a quarter when VOUT is shorted
+(128.6 to 97.8 mA at tt in the foldback bench, extracted core and limiter, doc/foldback.png). The ramp device sits
 above the follower, so after EN rises the whole reference rises linearly with a 15 pF ramp, and the
 limit becomes the soft start. EN low, or VIN returning before the bias runs, empties the ramp. Below its
 trip the limiter draws nothing from PG, and no row of the specification sees it.
@@ -89,7 +90,8 @@ The datasheet, doc/datasheet.md, gives every row with its least, typical and gre
 | pass leakage, EN low, 3.6 V, 125 C | at most 1 uA | 0.0022 uA | fast | extracted core and limiter | shutdown |
 | VOUT at 0.1 mA, code 16 (own row) | 2.45 to 2.55 V | 2.5133 V | fast | extracted core and limiter | load_reg |
 | VOUT at 0.1 mA less VOUT at 50 mA (own row) | at most 45 mV | 28.3 mV | fast | extracted core and limiter | load_reg |
-| current limit, VOUT held at 2.0 V, corner supply and 2.75 V (own row) | 75 to 250 mA | 110.9 to 154.3 mA | slow, -40 C to fast, 125 C | extracted core and limiter | limit |
+| current limit, VIN current with VOUT held at 2.0 V, corner supply and 2.75 V (own row) | 75 to 250 mA | 110.9 to 154.3 mA | slow, -40 C to fast, 125 C | extracted core and limiter | limit |
+| limiter's current into PG at 60 mA, corner supply and 2.75 V (own row) | at most 0.1 uA | 0.00012 uA | fast, 125 C | extracted core and limiter | limit_off |
 | VIN current with VOUT shorted through 50 mohm (own row) | at most 150 mA | 125.7 mA | fast, 125 C | extracted core and limiter | short |
 | pass dissipation during that short (no row) | none | 0.45 W | fast, 125 C | extracted core and limiter | short |
 | peak VOUT after the short is removed (own row) | at most 2.6 V | 2.505 V | fast, 125 C | extracted core and limiter | short |
@@ -130,8 +132,9 @@ now (extracted core and limiter):
 | VOUT at 2.75 V and 50 mA, fast, 125 C | 2.4777 V | 2.4777 V |
 | quiescent current, tt | 170.5 uA | 183.0 uA |
 
-EN rising with VIN present used to charge the output capacitor through a fully-on pass at 0.28 to 0.83 A.
-The soft start now holds that to 64 mA, and a sustained short to 126 mA. The macro has no thermal
+EN rising with VIN present used to charge the output capacitor through a fully-on pass at 0.28 to 0.83 A
+(enable_start in the previous revision's sign-off run). The soft start now holds that to 64 mA, and a
+sustained short to 126 mA (enable_start and short in this revision's run, extracted core and limiter). The macro has no thermal
 shutdown, so a sustained short dissipates up to 0.45 W in the pass device (fast, 3.6 V, 125 C), and the
 package must keep the junction within its rating.
 
@@ -183,8 +186,9 @@ Verilog (iverilog, vvp), Yosys, OpenROAD and the OpenROAD flow scripts under FLO
 flow), Python 3 and GNU make. `make check` installs pytest and matplotlib from PyPI into build/venv.
 `signoff run` ends with one verdict line, and only SIGNOFF PASS is signed off. signoff/ar_core.toml,
 signoff/ar_limit.toml and signoff/armor_rail.toml all end SIGNOFF PASS. The pending list, signoff/pending, which CI prints, holds
-only items that no row of the specification judges: budgets of the plan that the first cut missed, and a
-trap in the kit.
+only items that no row of the specification judges: budgets of the plan that were missed (the first
+cut's, and the limiter's sense ratio), a trap in the kit, and the parts planned beyond the specification
+that are not built yet (reverse blocking, the drawn pass array and the whole macro's layout).
 
 | folder | contents |
 |---|---|
