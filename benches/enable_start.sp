@@ -1,4 +1,4 @@
-ARMOR-RAIL start-up on EN rising with VIN present, code 16, 1 mA
+ARMOR-RAIL start-up on EN rising with VIN present, code 16, 1 mA unless the row sets the load
 .include ip/ar_core.spice
 .include ip/ar_limit.spice
 .include ip/ar_pass.spice

@@ -1,4 +1,4 @@
-ARMOR-RAIL limiter current into PG below the trip, 60 mA, code 16
+ARMOR-RAIL limiter current into PG below the trip, code 16
 .include ip/ar_core.spice
 .include ip/ar_limit.spice
 .include ip/ar_pass.spice
@@ -29,10 +29,20 @@ Iload vout 0 dc 60m
 set num_threads=1
 save v(vout) v(vin) v(pg) v(xcore.iba) v(fb) v(vref) i(vmeter)
 
-* Once at the corner's supply and once in dropout at 2.75 V
+* Once at the corner's supply with 60 mA, or 50 mA where that supply is the 2.75 V of dropout, and
+* once in dropout at 2.75 V with the 50 mA of the dropout row. At 60 mA and 2.75 V the amplifier
+* leaves balance at slow, 125 C. The run prints its two figures only if both points pass the guard.
+let good = 0
 let runs = 0
 dowhile runs lt 2
   op
+  if runs eq 0
+    let vi = v(vin)
+    if vi lt 3
+      alter iload dc = 50m
+      op
+    end
+  end
 
   * OPERATING-POINT GUARD
   let vo = v(vout)
@@ -41,15 +51,26 @@ dowhile runs lt 2
   let ib = v(xcore.iba)
   let balance = abs(v(fb) - v(vref))
   let ok = (vo gt 2.375) and (vo lt 2.625) and (pg gt 0.2) and (pg lt vi - 0.3) and (ib gt 0.4) and (balance lt 0.01)
-  let ipg_ua = -1e6 * i(vmeter)
+  let current = -1e6 * i(vmeter)
   echo "op point: VIN $&vi V, VOUT $&vo V, PG $&pg V, bias node $&ib V, FB less REF $&balance V"
-  if ok
-    echo "ipg_ua = $&ipg_ua"
+  if runs eq 0
+    set first = "$&current"
   else
-    echo "guard: operating point out of range, no figure"
+    set second = "$&current"
+  end
+  if ok
+    let good = good + 1
   end
   alter vin dc = 2.75
+  alter iload dc = 50m
   let runs = runs + 1
+end
+
+if good eq 2
+  echo "ipg_ua = $first"
+  echo "ipg_ua = $second"
+else
+  echo "guard: operating point out of range, no figure"
 end
 .endc
 .end

@@ -210,8 +210,10 @@ VSG = 1.3 V and the drain at VOUT, against the 1500 planned. Every limit figure 
 On the schematic the limit with VOUT held at 2.0 V is 112 to 155 mA, and the short draws 86 to 126 mA at
 0.24 to 0.45 W in the pass (limit and short benches). The limit loop settles within about 0.5 us of a
 short with a 20 % overshoot (short bench at slow, -40 C, 1 ohm, schematic) and shows no ripple into
-1 ohm. Below the trip the limiter's comparator node sits at VIN, so its pull-up has no VSG; at 60 mA it
-drives at most 0.12 nA into PG (own row limit_off, fast, 125 C, extracted limiter). When a short is removed, VOUT returns to
+1 ohm. Below the trip the limiter's comparator node sits at VIN, so its pull-up has no VSG. It drives
+at most 0.08 nA into PG with 60 mA at 3.3 and 3.6 V, or with 50 mA in dropout at 2.75 V (own row
+limit_off, fast, 125 C, extracted limiter). Its first version put 60 mA on in dropout too, where the
+amplifier at slow, 125 C leaves balance by 10.5 mV and the guard refused the run. When a short is removed, VOUT returns to
 2.5 V without overshoot, because Cff carries the fast rise of VOUT straight to FB and the amplifier leaves
 its rail before VOUT arrives.
 

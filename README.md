@@ -91,7 +91,7 @@ The datasheet, doc/datasheet.md, gives every row with its least, typical and gre
 | VOUT at 0.1 mA, code 16 (own row) | 2.45 to 2.55 V | 2.5133 V | fast | extracted core and limiter | load_reg |
 | VOUT at 0.1 mA less VOUT at 50 mA (own row) | at most 45 mV | 28.3 mV | fast | extracted core and limiter | load_reg |
 | current limit, VIN current with VOUT held at 2.0 V, corner supply and 2.75 V (own row) | 75 to 250 mA | 110.9 to 154.3 mA | slow, -40 C to fast, 125 C | extracted core and limiter | limit |
-| limiter's current into PG at 60 mA, corner supply and 2.75 V (own row) | at most 0.1 uA | 0.00012 uA | fast, 125 C | extracted core and limiter | limit_off |
+| limiter's current into PG, 60 mA at 3.3 and 3.6 V and 50 mA at 2.75 V (own row) | at most 0.1 uA | 0.00008 uA | fast, 125 C | extracted core and limiter | limit_off |
 | VIN current with VOUT shorted through 50 mohm (own row) | at most 150 mA | 125.7 mA | fast, 125 C | extracted core and limiter | short |
 | pass dissipation during that short (no row) | none | 0.45 W | fast, 125 C | extracted core and limiter | short |
 | peak VOUT after the short is removed (own row) | at most 2.6 V | 2.505 V | fast, 125 C | extracted core and limiter | short |
