@@ -8,7 +8,7 @@ ARMOR-RAIL is a 2.5 V, 50 mA low-noise PMOS LDO hard macro with a 5-bit producti
 
 A beta-multiplier bias with a start-up branch feeds a native-NMOS error amplifier with a PMOS mirror load. A native source follower drives the gate of the pfet_g5v0d10v5 pass array, and the output pole is dominant. A 47 pF MIM feed-forward capacitor across R1 pulls the noise gain towards unity above about 20 kHz and adds phase lead near crossover. Five binary segments of R2, each shorted by an nfet_g5v0d10v5 switch, trim VOUT by about +/-5 %. The macro holds no logic.
 
-A current limiter takes a copy of the pass current from a sense device in the pass array, one finger at 1/1500 of the array's width, and holds the sense drain at VOUT so that the copy stays true in dropout. It compares the copy with a reference that a native follower draws from the bias through a resistor, and pulls the pass gate towards VIN when the copy is the greater. Below that trip it draws nothing from the pass gate. A native switch that follows VOUT adds a second resistor to the reference as VOUT rises from about 0.3 to 1.1 V, so the limit folds back as VOUT falls into a short. After EN rises the reference climbs with a ramp on a 15 pF MIM capacitor, which gives the soft start. EN low empties the ramp, and a loss of VIN empties it too, through a junction that needs no supply.
+A current limiter takes a copy of the pass current from a sense device in the pass array, one finger at 1/1500 of the array's width, and holds the sense drain at VOUT so that the copy stays true in dropout. It compares the copy with a reference that a native follower draws from the bias through a resistor, and pulls the pass gate towards VIN when the copy is the greater. Below that trip it draws nothing from the pass gate. A native switch that follows VOUT adds a second resistor to the reference as VOUT rises from about 0.1 to 1.0 V, so the limit folds back as VOUT falls into a short. After EN rises the reference climbs with a ramp on a 15 pF MIM capacitor, which gives the soft start. EN low empties the ramp, and a loss of VIN empties it too, through a junction that needs no supply.
 
 The core ar_core (bias, amplifier, buffer, the divider with its switches and capacitor, and a 40 uA no-load bleeder) and the limiter ar_limit (sense conveyor, reference with its fold-back switch, soft-start ramp and comparator) are drawn and extracted. The pass array ar_pass, with its sense device, is a schematic with estimated gate and drain wiring.
 
@@ -72,7 +72,8 @@ The Netlist column says what each bench simulated. An extracted ar_core or ar_li
 | trimmed_cosim | VOUT at 1 mA after the tester task trims the die through d_cosim, transistor mismatch samples | 2.485 to 2.515 | 2.496 | 2.496 to 2.5008 | 2.5008 | V | tt sample 10 | trim_cosim, tt, 10 samples | extracted ar_core and ar_limit, schematic ar_pass | met |
 | trimmed_cosim_far | VOUT at 1 mA after the tester task trims through d_cosim a die whose reference sits 30 mV high, about 94 mV before trim | 2.485 to 2.515 | 2.4987 | 2.4987 | 2.4987 | V | tt vref_offset=0.03 | trim_cosim, tt | extracted ar_core and ar_limit, schematic ar_pass | met |
 | model_enable_time | the model's enable time against the transistors', EN rising with VIN present into 1 uF and 1 mA | at most 20 | 0.0359 | 2.2216 | 8.0041 | % | fast | model, tt/slow/fast | model against extracted ar_core and ar_limit, schematic ar_pass | met |
-| current_limit | pass current with VOUT pulled to 2.0 V through the load, at the corner's supply and at 2.75 V | 75 to 250 | 110.85 | 119.98 to 135.69 | 154.31 | mA | slow temp=-40 | limit, tt/slow/fast | extracted ar_core and ar_limit, schematic ar_pass | met |
+| current_limit | VIN current with VOUT pulled to 2.0 V through the load, at the corner's supply and at 2.75 V | 75 to 250 | 110.85 | 119.98 to 135.69 | 154.31 | mA | slow temp=-40 | limit, tt/slow/fast | extracted ar_core and ar_limit, schematic ar_pass | met |
+| limit_off | current the limiter drives into PG with 60 mA at 3.3 and 3.6 V and with 50 mA in dropout at 2.75 V: off below the trip | at most 0.1 | 1.2947e-05 | 1.3448e-05 to 5.279e-05 | 8.1453e-05 | uA | fast temp=125 | limit_off, tt/slow/fast | extracted ar_core and ar_limit, schematic ar_pass | met |
 | short_circuit | steady VIN current with VOUT shorted to GND through 50 mohm, after fold-back | at most 150 | 84.429 | 91.66 to 106.98 | 125.71 | mA | fast rshort=0.05 temp=125 | short, tt/slow/fast | extracted ar_core and ar_limit, schematic ar_pass | met |
 | short_recovery | peak VOUT after a 1 ms short through 50 mohm is removed, 1 mA load | at most 2.6 | 2.498 | 2.4986 to 2.5039 | 2.505 | V | fast rshort=0.05 temp=125 | short, tt/slow/fast | extracted ar_core and ar_limit, schematic ar_pass | met |
 | short_recovery_vout | VOUT 500 us after the short is removed | 2.45 to 2.55 | 2.498 | 2.4986 to 2.5039 | 2.505 | V | fast rshort=0.05 temp=125 | short, tt/slow/fast | extracted ar_core and ar_limit, schematic ar_pass | met |
@@ -99,7 +100,7 @@ The shutdown bench holds EN low and VOUT at 0 V at 3.6 V and 125 C (`signoff run
 
 In normal operation the limiter is off. Below its trip it draws no current from the pass gate, so the loop alone sets PG and no row of the specification sees the limiter.
 
-When the load asks for more than the limit, the limiter pulls PG towards VIN and the pass device carries the limit while VOUT falls. As VOUT falls below about 1.1 V the limit folds back, and with VOUT shorted to GND it sits at its floor, which bounds the dissipation of a short. The limit loop runs from PG through the pass and sense devices and back, not through the output capacitor, and the short_recovery rows above give VOUT once a short is removed.
+When the load asks for more than the limit, the limiter pulls PG towards VIN and the pass device carries the limit while VOUT falls. As VOUT falls below about 1.0 V the limit folds back, and with VOUT shorted to GND it sits at its floor, which bounds the dissipation of a short. The limit loop runs from PG through the pass and sense devices and back, not through the output capacitor, and the short_recovery rows above give VOUT once a short is removed.
 
 EN low holds the limiter's reference at zero. After EN rises the reference ramps up, so the output capacitor charges at the ramped limit instead of through a fully-on pass device. A loss of VIN empties the ramp without a supply, so when VIN returns the macro starts with the same soft start as at an enable.
 
