@@ -16,7 +16,9 @@ Rt4 vin t4 1k
 * CORE
 * FBA takes FB, as in the macro; VOUTS is held, so the loop is open. The capacitor on PG stands
 * in for the pass device's gate, and the diode on IBL for the limiter's input.
-xdut vin 0 en vref fb fb pg vouts ibl t0 t1 t2 t3 t4 ar_core
+* WELL is VIN and ENB the complement of EN, as ar_guard sets them with VIN above VOUTS.
+Renb enb 0 1k
+xdut vin vin 0 en enb vref fb fb pg vouts ibl t0 t1 t2 t3 t4 ar_core
 Cpg pg 0 20p
 XLD ibl ibl 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 

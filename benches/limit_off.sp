@@ -1,4 +1,5 @@
 ARMOR-RAIL limiter current into PG below the trip, code 16
+.include ip/ar_guard.spice
 .include ip/ar_core.spice
 .include ip/ar_limit.spice
 .include ip/ar_pass.spice
@@ -17,10 +18,11 @@ Rt4 vin t4 1k
 
 * MACRO AND LOAD
 * Wired as in armor_rail, with an ammeter between the limiter's PG port and the pass gate.
-xcore vin 0 en vref fb fb pg vout ibl t0 t1 t2 t3 t4 ar_core
-xlimit vin vin 0 en ibl pglimit vout isns ar_limit
+xguard vin vout 0 en vref well eni enb sse ar_guard
+xcore vin well 0 eni enb vref fb fb pg vout ibl t0 t1 t2 t3 t4 ar_core
+xlimit vin well 0 sse ibl pglimit vout isns ar_limit
 Vmeter pg pglimit dc 0
-xpass vin pg vout isns ar_pass
+xpass vin well pg vout isns ar_pass
 Cout vout vesr 1u
 Resr vesr 0 {esr}
 Iload vout 0 dc 60m

@@ -12,8 +12,8 @@ Routs voutsrc vouts 10
 Isns vin isns pwl(0 0 1m 0 2m 200u)
 
 * LIMITER AND ITS NEIGHBOURS
-* WELL is tied to VIN as in the macro. The capacitor stands in for the pass gate, the mirror for
-* the buffer's 50 uA sink.
+* WELL is tied to VIN and en drives SSE, as ar_guard sets them in regulation. The capacitor stands
+* in for the pass gate, the mirror for the buffer's 50 uA sink.
 x1 vin vin 0 en ibl pg vouts isns ar_limit
 Cpg pg 0 20p
 Isink vin nsink dc 50u

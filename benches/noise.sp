@@ -1,4 +1,5 @@
 ARMOR-RAIL output noise, 10 Hz to 100 kHz, code 16, 10 mA
+.include ip/ar_guard.spice
 .include ip/ar_core.spice
 .include ip/ar_limit.spice
 .include ip/ar_pass.spice
@@ -18,9 +19,10 @@ Rt4 vin t4 1k
 * MACRO AND LOAD
 * ar_core, ar_limit and ar_pass are wired as in armor_rail, so that the inner nets of the drawn
 * blocks are one level down and keep their names on their extracted netlists.
-xcore vin 0 en vref fb fb pg vout ibl t0 t1 t2 t3 t4 ar_core
-xlimit vin vin 0 en ibl pg vout isns ar_limit
-xpass vin pg vout isns ar_pass
+xguard vin vout 0 en vref well eni enb sse ar_guard
+xcore vin well 0 eni enb vref fb fb pg vout ibl t0 t1 t2 t3 t4 ar_core
+xlimit vin well 0 sse ibl pg vout isns ar_limit
+xpass vin well pg vout isns ar_pass
 Cout vout vesr 1u
 Resr vesr 0 {esr}
 Iload vout 0 dc {iload}

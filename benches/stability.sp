@@ -1,5 +1,6 @@
 ARMOR-RAIL loop gain, Tian probe in the FB to FBA wire
 * ar_core, ar_limit and ar_pass wired as in armor_rail, with the loop broken between FB and FBA
+.include ip/ar_guard.spice
 .include ip/ar_core.spice
 .include ip/ar_limit.spice
 .include ip/ar_pass.spice
@@ -17,9 +18,10 @@ Rt3 t3 0 1k
 Rt4 vin t4 1k
 
 * MACRO WITH PROBE
-xcore vin 0 en vref fba fb pg vout ibl t0 t1 t2 t3 t4 ar_core
-xlimit vin vin 0 en ibl pg vout isns ar_limit
-xpass vin pg vout isns ar_pass
+xguard vin vout 0 en vref well eni enb sse ar_guard
+xcore vin well 0 eni enb vref fba fb pg vout ibl t0 t1 t2 t3 t4 ar_core
+xlimit vin well 0 sse ibl pg vout isns ar_limit
+xpass vin well pg vout isns ar_pass
 Vprobe fba fb dc 0 ac 1
 Iprobe 0 fba dc 0 ac 0
 

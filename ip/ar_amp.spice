@@ -1,4 +1,4 @@
-.subckt ar_amp VIN GND EN IBA REF FB EAO
+.subckt ar_amp VIN WELL GND ENB IBA REF FB EAO
 
 * BIAS MIRROR
 XMBD IBA IBA GND GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit diode, 5 uA
@@ -19,9 +19,9 @@ XM2D EAO REF TAIL GND sky130_fd_pr__nfet_05v0_nvt w=25 l=2 nf=2 ad=3.63 as=7.25 
 
 * MIRROR LOAD
 * L = 1 um for flicker area. W is set so that the VSG at 22 uA matches the pass's at 10 mA,
-* which centres the balance at 10 mA.
-XM3 X GATE VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=60 l=1 nf=2 ad=8.7 as=17.4 pd=61.16 ps=122.3
-XM4 EAO GATE VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=60 l=1 nf=2 ad=8.7 as=17.4 pd=61.16 ps=122.3
+* which centres the balance at 10 mA. The well is WELL, because M4's drain junction is on EAO.
+XM3 X GATE VIN WELL sky130_fd_pr__pfet_g5v0d10v5 w=60 l=1 nf=2 ad=8.7 as=17.4 pd=61.16 ps=122.3
+XM4 EAO GATE VIN WELL sky130_fd_pr__pfet_g5v0d10v5 w=60 l=1 nf=2 ad=8.7 as=17.4 pd=61.16 ps=122.3
 
 * FOLLOWER REPLICA
 XMRF VIN X GATE GND sky130_fd_pr__nfet_05v0_nvt w=60 l=1 nf=5 ad=10.44 as=10.44 pd=73.74 ps=73.74 $ five follower fingers at 5 uA
@@ -33,7 +33,7 @@ XMRF VIN X GATE GND sky130_fd_pr__nfet_05v0_nvt w=60 l=1 nf=5 ad=10.44 as=10.44 
 XRG X lag GND sky130_fd_pr__res_high_po w=0.35 l=175
 XCL EAO lag sky130_fd_pr__cap_mim_m3_1 w=70 l=70  $ 9.8 pF, bottom plate off EAO
 
-* EN PULL-UP
-XMEN EAO EN VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, off with EN high
+* OFF STATE
+XMEN EAO ENB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the follower off
 
 .ends ar_amp

@@ -1,4 +1,4 @@
-.subckt ar_limit VIN WELL GND EN IBL PG VOUTS ISNS
+.subckt ar_limit VIN WELL GND SSE IBL PG VOUTS ISNS
 
 * BIAS
 XMBD IBL IBL GND GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit diode, 5 uA
@@ -34,21 +34,23 @@ XMPC ramp rbias VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=4 nf=1 ad=0.145 as=
 XCSS ramp GND sky130_fd_pr__cap_mim_m3_1 w=86 l=86 $ 15 pF
 
 * RAMP RESET
-* The reset gate is held up while the bias is off: by EN low, or through the capacitor while VIN
+* The reset gate is held up while the bias is off: by SSE low, or through the capacitor while VIN
 * returns and before the bias has started. Once the bias runs, the sink holds it at GND and no
 * current flows. While VIN is lost the ramp also empties through XMPC's drain junction into the
 * VIN well, with no supply needed.
-XMRU reset EN VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRU reset SSE VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCRU VIN reset sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, lifts the gate with VIN
 XMRK reset IBL GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ quarter unit
 XMRS ramp reset GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * COMPARATOR
 * Ten times the reference against half the sense current. The excess runs in the WELL diode and
-* eight times that pulls PG up, so the limiter draws nothing from PG below its trip.
+* eight times that pulls PG up, so the limiter draws nothing from PG below its trip. XMXD sources
+* from VIN: from WELL it would feed a back-powered output through trip into XMRO's junction in the
+* VIN well.
 XMRD rdiode rdiode VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMRO trip rdiode VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 nf=10 ad=5.8 as=5.8 pd=45.8 ps=45.8
-XMXD trip trip WELL WELL sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMXD trip trip VIN WELL sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMPU PG trip WELL WELL sky130_fd_pr__pfet_g5v0d10v5 w=16 l=1 nf=8 ad=2.32 as=2.32 pd=18.32 ps=18.32
 
 .ends ar_limit

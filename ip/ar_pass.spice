@@ -1,4 +1,4 @@
-.subckt ar_pass VIN PG VOUT ISNS
+.subckt ar_pass VIN WELL PG VOUT ISNS
 
 * GATE LADDER
 RG01 PG gate01 sky130_fd_pr__res_generic_m1 w=2 l=20  $ 1.3 ohm between groups
@@ -39,21 +39,21 @@ RD10 drain10 drain_bus sky130_fd_pr__res_generic_m2 w=20 l=30
 * PASS ARRAY
 * L = 1 um keeps the array under 30 uA at VSG = 0.6 V (ff, 125 C), so the loop can still turn
 * it down to 0.1 mA below the highest PG that keeps the amplifier's mirror saturated. W = 7.5 mm
-* brings the on-resistance at ss, 125 C back under 4 ohm.
-XM01 drain01 gate01 source01 VIN sky130_fd_pr__pfet_g5v0d10v5 w=750 l=1.0 nf=15 ad=116 as=116 pd=804.64 ps=804.64  $ 7.5 mm in 150 fingers of 50 um
-XM02 drain02 gate02 source02 VIN sky130_fd_pr__pfet_g5v0d10v5 w=750 l=1.0 nf=15 ad=116 as=116 pd=804.64 ps=804.64
-XM03 drain03 gate03 source03 VIN sky130_fd_pr__pfet_g5v0d10v5 w=750 l=1.0 nf=15 ad=116 as=116 pd=804.64 ps=804.64
-XM04 drain04 gate04 source04 VIN sky130_fd_pr__pfet_g5v0d10v5 w=750 l=1.0 nf=15 ad=116 as=116 pd=804.64 ps=804.64
-XM05 drain05 gate05 source05 VIN sky130_fd_pr__pfet_g5v0d10v5 w=750 l=1.0 nf=15 ad=116 as=116 pd=804.64 ps=804.64
-XM06 drain06 gate06 source06 VIN sky130_fd_pr__pfet_g5v0d10v5 w=750 l=1.0 nf=15 ad=116 as=116 pd=804.64 ps=804.64
-XM07 drain07 gate07 source07 VIN sky130_fd_pr__pfet_g5v0d10v5 w=750 l=1.0 nf=15 ad=116 as=116 pd=804.64 ps=804.64
-XM08 drain08 gate08 source08 VIN sky130_fd_pr__pfet_g5v0d10v5 w=750 l=1.0 nf=15 ad=116 as=116 pd=804.64 ps=804.64
-XM09 drain09 gate09 source09 VIN sky130_fd_pr__pfet_g5v0d10v5 w=750 l=1.0 nf=15 ad=116 as=116 pd=804.64 ps=804.64
-XM10 drain10 gate10 source10 VIN sky130_fd_pr__pfet_g5v0d10v5 w=750 l=1.0 nf=15 ad=116 as=116 pd=804.64 ps=804.64
+* brings the on-resistance at ss, 125 C back under 4 ohm. The body is the switched well.
+XM01 drain01 gate01 source01 WELL sky130_fd_pr__pfet_g5v0d10v5 w=750 l=1.0 nf=15 ad=116 as=116 pd=804.64 ps=804.64  $ 7.5 mm in 150 fingers of 50 um
+XM02 drain02 gate02 source02 WELL sky130_fd_pr__pfet_g5v0d10v5 w=750 l=1.0 nf=15 ad=116 as=116 pd=804.64 ps=804.64
+XM03 drain03 gate03 source03 WELL sky130_fd_pr__pfet_g5v0d10v5 w=750 l=1.0 nf=15 ad=116 as=116 pd=804.64 ps=804.64
+XM04 drain04 gate04 source04 WELL sky130_fd_pr__pfet_g5v0d10v5 w=750 l=1.0 nf=15 ad=116 as=116 pd=804.64 ps=804.64
+XM05 drain05 gate05 source05 WELL sky130_fd_pr__pfet_g5v0d10v5 w=750 l=1.0 nf=15 ad=116 as=116 pd=804.64 ps=804.64
+XM06 drain06 gate06 source06 WELL sky130_fd_pr__pfet_g5v0d10v5 w=750 l=1.0 nf=15 ad=116 as=116 pd=804.64 ps=804.64
+XM07 drain07 gate07 source07 WELL sky130_fd_pr__pfet_g5v0d10v5 w=750 l=1.0 nf=15 ad=116 as=116 pd=804.64 ps=804.64
+XM08 drain08 gate08 source08 WELL sky130_fd_pr__pfet_g5v0d10v5 w=750 l=1.0 nf=15 ad=116 as=116 pd=804.64 ps=804.64
+XM09 drain09 gate09 source09 WELL sky130_fd_pr__pfet_g5v0d10v5 w=750 l=1.0 nf=15 ad=116 as=116 pd=804.64 ps=804.64
+XM10 drain10 gate10 source10 WELL sky130_fd_pr__pfet_g5v0d10v5 w=750 l=1.0 nf=15 ad=116 as=116 pd=804.64 ps=804.64
 
 * SENSE DEVICE
 * One 5 um finger of the array's length, 1/1500 of its width, on the middle group's gate and the
 * source bus. Its drain is held at VOUT by the limiter, so the ratio holds in dropout too.
-XMS ISNS gate05 source_bus VIN sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1.0 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMS ISNS gate05 source_bus WELL sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1.0 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 .ends ar_pass

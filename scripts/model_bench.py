@@ -49,7 +49,8 @@ DIVIDER = """
 * EN low keeps the bleeder off VOUTS; the pass is left out, so Vs carries the string current only.
 Vs vouts 0 dc 2.5
 Vfba fba 0 dc 0.8
-xcore vin 0 en vref fba fb pg vouts ibl t0 t1 t2 t3 t4 ar_core
+xguard vin vouts 0 en vref well eni enb sse ar_guard
+xcore vin well 0 eni enb vref fba fb pg vouts ibl t0 t1 t2 t3 t4 ar_core
 Xibl ibl ibl 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .end
 """
@@ -57,18 +58,20 @@ Xibl ibl ibl 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.
 CHAIN = """
 * AMPLIFIER CHAIN, LOOP BROKEN AT FBA
 Voff fba vrefsrc dc 0
-xcore vin 0 en vref fba fbd pg vout ibl t0 t1 t2 t3 t4 ar_core
-xlimit vin vin 0 en ibl pg vout isns ar_limit
-xpass vin pg vout isns ar_pass
+xguard vin vout 0 en vref well eni enb sse ar_guard
+xcore vin well 0 eni enb vref fba fbd pg vout ibl t0 t1 t2 t3 t4 ar_core
+xlimit vin well 0 sse ibl pg vout isns ar_limit
+xpass vin well pg vout isns ar_pass
 Vout vout 0 dc 2.5
 .end
 """
 
 LOOP = """
 * LOOP BROKEN FOR AC ONLY
-xcore vin 0 en vref fba fb pg vout ibl t0 t1 t2 t3 t4 ar_core
-xlimit vin vin 0 en ibl pg vout isns ar_limit
-xpass vin pg vout isns ar_pass
+xguard vin vout 0 en vref well eni enb sse ar_guard
+xcore vin well 0 eni enb vref fba fb pg vout ibl t0 t1 t2 t3 t4 ar_core
+xlimit vin well 0 sse ibl pg vout isns ar_limit
+xpass vin well pg vout isns ar_pass
 Lbreak fb fba 1e9
 Cinject fba inject 1
 Vinject inject 0 dc 0 ac 1
@@ -78,9 +81,10 @@ Iload vout 0 dc {load}
 .end
 """
 
-CLOSED_LOOP = """xcore vin 0 en vref fb fb pg vout ibl t0 t1 t2 t3 t4 ar_core
-xlimit vin vin 0 en ibl pg vout isns ar_limit
-xpass vin pg vout isns ar_pass
+CLOSED_LOOP = """xguard vin vout 0 en vref well eni enb sse ar_guard
+xcore vin well 0 eni enb vref fb fb pg vout ibl t0 t1 t2 t3 t4 ar_core
+xlimit vin well 0 sse ibl pg vout isns ar_limit
+xpass vin well pg vout isns ar_pass
 Cout vout vesr 1u
 Resr vesr 0 10m
 """
@@ -90,9 +94,10 @@ START = """
 * The held copy keeps VOUT at {held} V, so its pass current is the ramped limit. The other starts
 * into 1 uF with the load easing off below 0.1 V, as a real sink runs out of compliance.
 """ + CLOSED_LOOP + """Bload vout 0 i = {load} * min(1, max(v(vout), 0) / 0.1)
-xhcore vin 0 en vref fbh fbh pgh vouth iblh t0 t1 t2 t3 t4 ar_core
-xhlimit vin vin 0 en iblh pgh vouth isnsh ar_limit
-xhpass vin pgh vouth isnsh ar_pass
+xhguard vin vouth 0 en vref wellh enih enbh sseh ar_guard
+xhcore vin wellh 0 enih enbh vref fbh fbh pgh vouth iblh t0 t1 t2 t3 t4 ar_core
+xhlimit vin wellh 0 sseh iblh pgh vouth isnsh ar_limit
+xhpass vin wellh pgh vouth isnsh ar_pass
 Vhold vouth 0 dc {held}
 .end
 """

@@ -27,9 +27,10 @@ Rref vrefsrc vref 10k
 {injections}
 
 * MACRO
-xcore vin 0 en vref fb fb pg vout ibl t0 t1 t2 t3 t4 ar_core
-xlimit vin vin 0 en ibl pg vout isns ar_limit
-xpass vin pg vout isns ar_pass
+xguard vin vout 0 en vref well eni enb sse ar_guard
+xcore vin well 0 eni enb vref fb fb pg vout ibl t0 t1 t2 t3 t4 ar_core
+xlimit vin well 0 sse ibl pg vout isns ar_limit
+xpass vin well pg vout isns ar_pass
 
 * LOAD
 Cout vout vesr 1u
