@@ -21,9 +21,11 @@ PAIR_X, PAIR_Y = 63500, 7000
 TAIL_X = 93000
 MIRROR_X, MIRROR_Y = 96000, 17000
 BUF_X = 136000
+SWITCH_X, SWITCH_Y = 148500, 31000  # WELL nwell over the follower
 LAG = db.Box(214000, 4000, 284000, 74000)
-CHANNEL = {"IBL": 50000, "VIN": 52000, "EN": 54000, "VREF": 56000, "FBA": 58000, "X": 60000, "EAO": 62000,
-           "IBA": 64000, "IBB": 66000, "PG": 68000, "GATE": 70000}  # met2 levels across the band
+CHANNEL = {"IBL": 50000, "VIN": 52000, "ENI": 54000, "VREF": 56000, "FBA": 58000, "X": 60000, "EAO": 62000,
+           "IBA": 64000, "IBB": 66000, "PG": 68000, "GATE": 70000,
+           "ENB": 72000, "WELL": 74000}  # met2 levels across the band
 
 substrate = taps(db.Box(0, 0, RIGHT, 600), "p", "GND")
 ports["GND"] = ("met1", db.Box(0, 0, 1000, 600))
@@ -160,12 +162,12 @@ copies_left = fingers(7000, 5000, "nmos", 10000, 2000, ["degen", "pgate", "degen
 unit = fingers(13500, 5000, "nmos", 10000, 2000, ["ngate", "GND"], ["ngate"], top={"ngate"})
 copies_right = fingers(17500, 5000, "nmos", 10000, 2000, ["degen", "pgate", "degen"], ["ngate"] * 2, top={"ngate"})
 release = fingers(26000, 5000, "nmos", 2000, 2000, ["sense", "GND"], ["ngate"], top={"ngate"})
-kick = fingers(31000, 8000, "nmos", 1000, 1000, ["pgate", "kick", "GND"], ["sense", "EN"], top={"sense", "EN"}, tracks="below")
+kick = fingers(31000, 8000, "nmos", 1000, 1000, ["pgate", "kick", "GND"], ["sense", "ENI"], top={"sense", "ENI"}, tracks="below")
 bias_tap = taps(db.Box(7000, 17500, 52000, 18100), "p", "GND")
 pmos = fingers(7000, 24000, "pmos", 8000, 4000, ["pgate", "VIN", "ngate"], ["pgate"] * 2, top={"pgate"})
 outputs = fingers(18000, 24000, "pmos", 8000, 4000, ["IBA", "VIN", "IBB"], ["pgate"] * 2, top={"pgate"})
 limit_output = fingers(28000, 24000, "pmos", 8000, 4000, ["VIN", "IBL"], ["pgate"], top={"pgate"})
-park = fingers(37000, 24000, "pmos", 1000, 1000, ["pgate", "VIN"], ["EN"], tracks="above")
+park = fingers(37000, 24000, "pmos", 1000, 1000, ["pgate", "VIN"], ["ENI"], tracks="above")
 stack_low = fingers(7000, 38000, "pmos", 420, 20000, ["VIN", "pull1", "pull2"], ["ngate"] * 2, top={"ngate"}, tracks="below")
 stack_high = fingers(7000, 44000, "pmos", 420, 20000, ["pull2", "pull3", "sense"], ["ngate"] * 2, top={"ngate"}, tracks="below")
 bias_well = ring(db.Box(4500, 21000, 51500, 48000), "n", "VIN")
@@ -199,8 +201,8 @@ riser("VIN", 22500, [bias_well[0], outputs["VIN"][0]])
 riser("VIN", 29000, [bias_well[0], limit_output["VIN"][0]])
 riser("VIN", 38300, [bias_well[0], park["VIN"][0]])
 riser("VIN", 46000, [bias_well[0], stack_low["VIN"][0], bias_well[1], pad(46000, CHANNEL["VIN"])])
-bar = park["EN"][0][1]
-riser("EN", 33300, [kick["EN"][0], wire("EN", "met1", db.Box(32800, bar.bottom, bar.right, bar.top)), pad(33300, CHANNEL["EN"])])
+bar = park["ENI"][0][1]
+riser("ENI", 33300, [kick["ENI"][0], wire("ENI", "met1", db.Box(32800, bar.bottom, bar.right, bar.top)), pad(33300, CHANNEL["ENI"])])
 riser("IBA", 19500, [outputs["IBA"][0], pad(19500, CHANNEL["IBA"])])
 riser("IBB", 25000, [outputs["IBB"][0], pad(25000, CHANNEL["IBB"])])
 riser("IBL", 30300, [limit_output["IBL"][0], pad(30300, CHANNEL["IBL"])])
@@ -236,37 +238,52 @@ riser("GND", 118000, [replica_sink["GND"][0], tail_tap, substrate])
 riser("GATE", 119700, [replica_sink["GATE"][0], pad(119700, CHANNEL["GATE"])])
 
 # MIRROR
-# M3 and M4 interdigitated ABBA in one nwell with its n-tap ring, both EN pull-ups beside it
+# M3 and M4 interdigitated ABBA in a WELL nwell with its n-tap ring, sources on VIN
+W = "WELL"
 mirror = fingers(MIRROR_X, MIRROR_Y, "pmos", 15000, 1000, [V, X, V, E, V, E, V, X, V], ["GATE"] * 8, top={"GATE"})
-amp_pullup = fingers(MIRROR_X + 14000, MIRROR_Y + 3000, "pmos", 1000, 500, [E, V], ["EN"], top={"EN"}, tracks="below")
-buffer_pullup = fingers(MIRROR_X + 14000, MIRROR_Y + 9000, "pmos", 4000, 500, ["PG", V], ["EN"], top={"EN"})
-mirror_well = ring(db.Box(MIRROR_X - 2500, MIRROR_Y - 2500, MIRROR_X + 19000, MIRROR_Y + 18500), "n", V)
-draw("nwell", db.Box(MIRROR_X - 2830, MIRROR_Y - 2830, MIRROR_X + 19330, MIRROR_Y + 18830))
-riser(V, 97000, [mirror_well[0], mirror[V][0], mirror_well[1], pad(97000, CHANNEL[V])])
+mirror_well = ring(db.Box(MIRROR_X - 2500, MIRROR_Y - 2500, MIRROR_X + 13100, MIRROR_Y + 18500), "n", W)
+draw("nwell", db.Box(MIRROR_X - 2830, MIRROR_Y - 2830, MIRROR_X + 13430, MIRROR_Y + 18830))
+riser(V, 97000, [mirror[V][0], pad(97000, CHANNEL[V])])
 riser(X, 98500, [mirror[X][0], pad(98500, CHANNEL[X])])
 riser("GATE", 100000, [mirror["GATE"][0], pad(100000, CHANNEL["GATE"])])
 riser(E, 104000, [mirror[E][0], pad(104000, CHANNEL[E])])
-x = amp_pullup["EN"][0][1].center().x
-riser("EN", x, [amp_pullup["EN"][0], buffer_pullup["EN"][0], pad(x, CHANNEL["EN"])])
-riser(V, 113000, [extend(V, amp_pullup[V][0], 113500), extend(V, buffer_pullup[V][0], 113500), mirror_well[1]])
-riser(E, 107000, [extend(E, amp_pullup[E][0], 107000), pad(107000, CHANNEL[E])])
-riser("PG", 108000, [extend("PG", buffer_pullup["PG"][0], 108000), pad(108000, CHANNEL["PG"])])
+riser(W, 107700, [mirror_well[0], mirror_well[1], pad(107700, CHANNEL[W])])
 
 # BUFFER
-# The follower's 12 um fingers with the replica's at one end, sharing a VIN strip; the sink
-# diode, sink and bleeder in one row of 4 um fingers under it.
+# The follower's 12 um fingers, then the replica's on a diffusion of their own, since the
+# follower drains to fdrain and the replica to VIN. The sink diode, sink and bleeder in one row
+# of 4 um fingers under them, the amplifier's off-state pull-down at its end.
+F = "fdrain"
 sinks = fingers(BUF_X, 3000, "nmos", 4000, 2000, ["IBB", "GND"] + ["PG", "GND"] * 5 + ["VOUTS", "GND"] * 4, ["IBB"] * 19,
                 top={"IBB"})
 buffer_taps = [taps(db.Box(BUF_X, y, BUF_X + 72000, y + 600), "p", "GND") for y in (9500, 26500)]
-follower = fingers(BUF_X, 12500, "native", 12000, 1000, [V, "PG"] * 25 + [V, "GATE"] * 3, [E] * 50 + [X] * 5, top={E})
+follower = fingers(BUF_X, 12500, "native", 12000, 1000, ["PG", F] * 25 + ["PG"], [E] * 50, top={E})
+replica = fingers(BUF_X + 65900, 12500, "native", 12000, 1000, [V, "GATE"] * 3, [X] * 5)
+pulldown = fingers(182000, 3500, "nmos", 1000, 500, [E, "GND"], ["ENB"], top={"ENB"}, tracks="below")
 riser("IBB", 137000, [sinks["IBB"][0], sinks["IBB"][1], pad(137000, CHANNEL["IBB"])])
 riser("GND", 140000, [sinks["GND"][0], substrate] + buffer_taps)
-riser("PG", 150000, [edge("PG", "met2", 150000, 300), sinks["PG"][0], follower["PG"][0], pad(150000, CHANNEL["PG"])])
 riser("VOUTS", 175000, [sinks["VOUTS"][0], vouts])
 riser(E, 170000, [follower[E][0], pad(170000, CHANNEL[E])])
-riser("GATE", 190000, [follower["GATE"][0], pad(190000, CHANNEL["GATE"])])
-riser(X, 203500, [follower[X][0], pad(203500, CHANNEL[X])])
-riser(V, 205000, [follower[V][0], pad(205000, CHANNEL[V])])
+riser(V, 202500, [replica[V][0], pad(202500, CHANNEL[V])])
+riser(X, 204000, [replica[X][0], pad(204000, CHANNEL[X])])
+riser("GATE", 205500, [replica["GATE"][0], pad(205500, CHANNEL["GATE"])])
+riser("GND", 182300, [pulldown["GND"][0], substrate])
+riser("ENB", 182540, [pulldown["ENB"][0], pad(182540, CHANNEL["ENB"])])
+riser(E, 185000, [extend(E, pulldown[E][0], 185000), pad(185000, CHANNEL[E])])
+
+# FOLLOWER DRAIN SWITCH AND PULL-UP
+# XMSR and XMEN in a WELL nwell of their own over the follower
+pullup = fingers(SWITCH_X, SWITCH_Y, "pmos", 5000, 500, [W, "PG", W, "PG", W], ["ENI"] * 4, top={"ENI"})
+switch = fingers(SWITCH_X + 5500, SWITCH_Y, "pmos", 10000, 500, [V, F, V, F, V], ["ENB"] * 4, top={"ENB"})
+switch_well = ring(db.Box(SWITCH_X - 2500, SWITCH_Y - 2500, SWITCH_X + 11500, SWITCH_Y + 13500), "n", W)
+draw("nwell", db.Box(SWITCH_X - 2830, SWITCH_Y - 2830, SWITCH_X + 11830, SWITCH_Y + 13830))
+riser("PG", 150000, [edge("PG", "met2", 150000, 300), sinks["PG"][0], follower["PG"][0], pullup["PG"][0],
+                     pad(150000, CHANNEL["PG"])])
+riser("ENI", 149000, [pullup["ENI"][0], pad(149000, CHANNEL["ENI"])])
+riser(W, 152400, [switch_well[0], extend(W, pullup[W][0], 152400), switch_well[1], pad(152400, CHANNEL[W])])
+riser(F, 154600, [follower[F][0], switch[F][0]])
+riser(V, 155800, [switch[V][0], pad(155800, CHANNEL[V])])
+riser("ENB", 156900, [switch["ENB"][0], pad(156900, CHANNEL["ENB"])])
 
 # GAIN RESISTOR AND LAG CAPACITOR
 # The gain resistor is one straight piece: pieces joined in metal would each add their heads.
@@ -279,7 +296,7 @@ via(211000, CHANNEL[E], 2, 4)
 wire(E, "met3", db.Box(210700, CHANNEL[E] - 300, 211300, CHANNEL[E] + 300))
 
 # CHANNELS
-channel(CHANNEL, {net: [edge(net, "met2", 300, CHANNEL[net])] for net in ("IBL", "VIN", "EN", "VREF", "FBA")})
+channel(CHANNEL, {net: [edge(net, "met2", 300, CHANNEL[net])] for net in ("IBL", "VIN", "ENI", "VREF", "FBA", "ENB", "WELL")})
 
 # THICK OXIDE
 draw("hvi", db.Box(-500, -500, RIGHT + 500, 1100))

@@ -25,7 +25,7 @@ RU = db.Box(4000, 2000, 26000, 24000)
 ROW_Y = 27700  # NMOS mirrors
 CONVEYOR_Y, COMPARATOR_Y = 52500, 57000
 SMALL_Y, REFERENCE_Y = 66000, 72500
-LANE = {"IBL": 34000, "VOUTS": 35000, "ISNS": 36000, "PG": 37000, "WELL": 38000, "EN": 39000, "VIN": 40000,
+LANE = {"IBL": 34000, "VOUTS": 35000, "ISNS": 36000, "PG": 37000, "WELL": 38000, "SSE": 39000, "VIN": 40000,
         "cg": 41000, "trip": 43000, "rdiode": 44000, "rbias": 45000, "ramp": 46000, "reset": 47000}
 
 taps(db.Box(0, 0, RIGHT, 600), "p", "GND")
@@ -85,14 +85,14 @@ for x, device in ((3000, sense), (14300, diode), (18300, conveyor_bias), (27500,
 # WELL NWELL
 # The conveyor's pair with XMCA in the middle of XMCS's twenty fingers, and the comparator's mirror
 # with XMXD in the middle of XMPU's eight. Each row ends in a dummy finger with all its terminals on
-# the row's outer strip, which lvs drops.
+# the row's outer strip, which lvs drops. XMXD's source goes up to the VIN ring above.
 I, S, W = "ISNS", "sdiode", "WELL"
 conveyor_left = fingers(3000, CONVEYOR_Y, "pmos", 2000, 1000, [I, I] + [S, I] * 5, [I] + ["cg"] * 10, top={"cg"})
 conveyor_diode = fingers(18680, CONVEYOR_Y, "pmos", 2000, 1000, ["cg", "VOUTS"], ["cg"], top={"cg"}, tracks="below")
 conveyor_right = fingers(21460, CONVEYOR_Y, "pmos", 2000, 1000, [I, S] * 5 + [I, I], ["cg"] * 10 + [I], top={"cg"})
 comparator_left = fingers(16000, COMPARATOR_Y, "pmos", 2000, 1000, [W, W] + ["PG", W] * 2, [W] + ["trip"] * 4,
                           top={"trip"})
-comparator_diode = fingers(23940, COMPARATOR_Y, "pmos", 2000, 1000, ["trip", W], ["trip"], top={"trip"}, tracks="below")
+comparator_diode = fingers(23940, COMPARATOR_Y, "pmos", 2000, 1000, ["trip", "VIN"], ["trip"], top={"trip"}, tracks="below")
 comparator_right = fingers(26720, COMPARATOR_Y, "pmos", 2000, 1000, [W, "PG"] * 2 + [W, W], ["trip"] * 4 + [W],
                            top={"trip"})
 well_ring = ring(db.Box(1000, 49000, 38000, 61000), "n", W)
@@ -105,7 +105,7 @@ riser(I, 35150, [conveyor_right[I][1], conveyor_right[I][0]])
 riser("cg", 19200, [conveyor_diode["cg"][0], conveyor["cg"], pad(19200, LANE["cg"])])
 riser("VOUTS", 21700, [extend("VOUTS", conveyor_diode["VOUTS"][0], 22000), pad(21700, LANE["VOUTS"])])
 riser(S, 8500, [sense[S][0], sense[S][1], conveyor_left[S][0]])
-riser(W, 26700, [well_ring[0], extend(W, comparator_diode[W][0], 27000), comparator[W], pad(26700, LANE[W])])
+riser(W, 26700, [well_ring[0], comparator[W], pad(26700, LANE[W])])
 riser(W, 16790, [comparator_left[W][1], comparator_left[W][0]])
 riser(W, 32670, [comparator_right[W][1], comparator_right[W][0]])
 riser("PG", 28500, [comparator["PG"], pad(28500, LANE["PG"])])
@@ -116,7 +116,7 @@ riser("PG", 28500, [comparator["PG"], pad(28500, LANE["PG"])])
 V, T, R = "VIN", "trip", "rdiode"
 bias_diode = fingers(6000, SMALL_Y, "pmos", 4000, 1000, ["rbias", V], ["rbias"], top={"rbias"})
 charge = fingers(9000, SMALL_Y + 3500, "pmos", 500, 4000, [V, "ramp"], ["rbias"], top={"rbias"}, tracks="below")
-pullup = fingers(15000, SMALL_Y + 3000, "pmos", 1000, 500, [V, "reset"], ["EN"], top={"EN"}, tracks="below")
+pullup = fingers(15000, SMALL_Y + 3000, "pmos", 1000, 500, [V, "reset"], ["SSE"], top={"SSE"}, tracks="below")
 reference_left = fingers(3000, REFERENCE_Y, "pmos", 4000, 2000, [V, V] + [T, V] * 2 + [T], [V] + [R] * 5, top={R})
 reference_diode = fingers(18230, REFERENCE_Y, "pmos", 4000, 2000, [V, R], [R], top={R}, tracks="below")
 reference_right = fingers(22010, REFERENCE_Y, "pmos", 4000, 2000, [T, V] * 3 + [V], [R] * 5 + [V], top={R},
@@ -132,12 +132,13 @@ riser(V, 10000, [vin_ring[0], charge[V][0]])
 riser(V, 16700, [vin_ring[0], extend(V, pullup[V][0], 17000)])
 riser(V, 18600, [reference_diode[V][0], reference[V]])
 riser(V, 34750, [vin_ring[0], reference_right[V][1], reference_right[V][0]])
+riser(V, 25500, [comparator_diode[V][0], vin_ring[0]])
 riser(R, 20300, [reference_diode[R][0], reference[R], pad(20300, LANE[R])])
 riser(T, 24300, [comparator_diode[T][0], comparator[T], reference[T], pad(24300, LANE[T])])
 riser("rbias", 6800, [bias_diode["rbias"][0], rbias_bar, pad(6800, LANE["rbias"])])
 riser("ramp", 12800, [charge["ramp"][0], pad(12800, LANE["ramp"])])
 riser("reset", 14300, [extend("reset", pullup["reset"][0], 14100), pad(14300, LANE["reset"])])
-riser("EN", 15540, [pullup["EN"][0], pad(15540, LANE["EN"])])
+riser("SSE", 15540, [pullup["SSE"][0], pad(15540, LANE["SSE"])])
 
 # RISERS FROM BELOW
 riser("IBL", 13300, [diode["IBL"][0], ibl_bar, pad(13300, LANE["IBL"])])
@@ -162,7 +163,7 @@ via(66000, LANE["ramp"], 2, 4)
 
 # CHANNEL
 # The ports leave at the left edge, the ramp's lane ends on the capacitor's landing.
-ends = {net: [edge(net, "met2", 300, LANE[net])] for net in ("IBL", "VOUTS", "ISNS", "PG", "WELL", "EN", "VIN")}
+ends = {net: [edge(net, "met2", 300, LANE[net])] for net in ("IBL", "VOUTS", "ISNS", "PG", "WELL", "SSE", "VIN")}
 ends["ramp"] = [pad(66000, LANE["ramp"])]
 channel(LANE, ends)
 
