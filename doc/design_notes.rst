@@ -266,6 +266,19 @@ Simulator traps
   stamps, and two builds now give the same bytes.
 - Every res_high_po piece has its own heads, so the gain resistor is drawn as one straight 175 um
   piece. Five 35 um pieces match in lvs but simulate 2.2 % high.
+- At the short bench's 0.1 us step an oscillation of the limit loop near 3 MHz gets about five points a
+  period. A limit loop planted to oscillate (extra capacitance on the comparator and sense nodes and a
+  doubled pull-up, tt, -40 C, 1 ohm, schematic) read 139 mA peak to peak at 2.36 MHz on that step and
+  125 mA at 2.77 MHz under 27 ns, with VOUT's ripple 16.6 and 8.8 mV. The bench now puts breakpoints
+  every 50 ns over the window it measures, from a pulse of zero current across the output.
+- A triangle pulse, with neither width nor low time, sets its breakpoints for the first period only,
+  and the step then stays at its maximum. The breakpoint pulse has equal rise, width, fall and low
+  time.
+- The short bench's operating point fails at slow, -40 C (gmin and source stepping both give up) and
+  falls back to a transient one. The first breakpoint source was a voltage source on its own node,
+  and that alone sent the transient's start to another solution, with VOUT at 0.95 V at 100 us, so the
+  guard refused the run. A current source adds nothing to the matrix, so the start is found exactly
+  as without it.
 
 Budgets not met in the first cut
 --------------------------------
