@@ -1,4 +1,4 @@
-.subckt ar_amp VIN WELL GND ENB IBA REF FB EAO
+.subckt ar_amp VIN WELL GND ENI ENB IBA REF FB EAO
 
 * BIAS MIRROR
 XMBD IBA IBA GND GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit diode, 5 uA
@@ -34,6 +34,9 @@ XRG X lag GND sky130_fd_pr__res_high_po w=0.35 l=175
 XCL EAO lag sky130_fd_pr__cap_mim_m3_1 w=70 l=70  $ 9.8 pF, bottom plate off EAO
 
 * OFF STATE
+* EAO is held at GND, so the mirror's gate is parked at VIN: with the tail off the natives still
+* conduct, and the mirror would run 8 uA through them into the pull-down.
 XMEN EAO ENB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the follower off
+XMEG GATE ENI VIN WELL sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends ar_amp

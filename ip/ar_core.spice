@@ -6,7 +6,7 @@
 .subckt ar_core VIN WELL GND ENI ENB VREF FBA FB PG VOUTS IBL TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
 * FB is the divider tap, FBA the amplifier input: kept apart so a bench can break the loop
 xbias VIN GND ENI IBA IBB IBL ar_bias
-xamp VIN WELL GND ENB IBA VREF FBA EAO ar_amp
+xamp VIN WELL GND ENI ENB IBA VREF FBA EAO ar_amp
 xbuf VIN WELL GND ENI ENB IBB EAO PG ar_buffer
 xdiv VOUTS VOUTS FB GND TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 ar_divider
 

@@ -9,6 +9,7 @@ VSUP VIN 0 {vdd}
 VAMP VIN VINA 0
 VBUF VIN VINB 0
 VEN EN 0 {vdd}
+VENB ENB 0 0
 IBA VIN IBA {ibias}
 IBB VIN IBB {ibias}
 
@@ -18,11 +19,11 @@ VREF REFS 0 0.8
 RREF REFS REF 10k
 VOFF FB REFS dc 0 ac 1
 
-XAMP VINA 0 EN IBA REF FB EAO ar_amp
-XBUF VINB 0 EN IBB EAO PG ar_buffer
+XAMP VINA VINA 0 EN ENB IBA REF FB EAO ar_amp
+XBUF VINB VINB 0 EN ENB IBB EAO PG ar_buffer
 
 * PASS
-Xpass VIN PG VOUT VOUT ar_pass
+Xpass VIN VIN PG VOUT VOUT ar_pass
 VOUT VOUT 0 2.5
 
 .control
@@ -78,7 +79,10 @@ let buf_gain = 10^(buf_db/20)
 echo "buf_gain = $&buf_gain"
 
 * EN LOW
-* Bias currents are removed with EN, as ar_bias does.
+* Bias currents are removed with EN, as ar_bias does, and ENB rises as ar_guard drives it.
+op
+let vsup = v(VIN)
+alter VENB dc = $&vsup
 alter VEN dc = 0
 alter IBA dc = 0
 alter IBB dc = 0

@@ -7,6 +7,7 @@ ar_amp input-referred noise
 * SUPPLY AND BIAS
 VSUP VIN 0 {vdd}
 VEN EN 0 {vdd}
+VENB ENB 0 0
 IBA VIN IBA {ibias}
 IBB VIN IBB {ibias}
 
@@ -15,11 +16,11 @@ IBB VIN IBB {ibias}
 VREF REF 0 0.8
 VOFF FB REF dc 0 ac 1
 
-XAMP VIN 0 EN IBA REF FB EAO ar_amp
-XBUF VIN 0 EN IBB EAO PG ar_buffer
+XAMP VIN VIN 0 EN ENB IBA REF FB EAO ar_amp
+XBUF VIN VIN 0 EN ENB IBB EAO PG ar_buffer
 
 * PASS
-Xpass VIN PG VOUT VOUT ar_pass
+Xpass VIN VIN PG VOUT VOUT ar_pass
 VOUT VOUT 0 2.5
 
 .control

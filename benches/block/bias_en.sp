@@ -5,12 +5,13 @@ bias_en: ar_bias supply current with EN pulled low at full VIN
 VIN vin 0 PWL(0 0 100u {vdd})
 VEN en 0 PWL(0 0 100u {vdd} 1m {vdd} 1.001m 0)
 
-* BIAS INTO THE AMPLIFIER TAIL AND BUFFER SINK DIODES
-XBIAS vin 0 en iba ibb ar_bias
+* BIAS INTO THE AMPLIFIER TAIL, BUFFER SINK AND LIMITER DIODES
+XBIAS vin 0 en iba ibb ibl ar_bias
 VAMPA iba tail 0
 XTAIL tail tail 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 VAMPB ibb sink 0
 XSINK sink sink 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XLIM ibl ibl 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 .control
 set num_threads=1

@@ -7,15 +7,16 @@ ar_buffer PG swing with the pass gate
 VSUP VIN 0 {vdd}
 VBUF VIN VINB 0
 VEN EN 0 {vdd}
+VENB ENB 0 0
 IBB VIN IBB {ibias}
 
 * DRIVE
 VEAO EAO 0 {vdd}
 
-XBUF VINB 0 EN IBB EAO PG ar_buffer
+XBUF VINB VINB 0 EN ENB IBB EAO PG ar_buffer
 
 * PASS
-Xpass VIN PG VOUT VOUT ar_pass
+Xpass VIN VIN PG VOUT VOUT ar_pass
 VOUT VOUT 0 2.5
 
 .control

@@ -6,7 +6,7 @@ Vin vin 0 {vdd}
 Vpg pg 0 dc {vdd-2.3} ac 1
 Vout vout 0 {vdd-0.05}
 Visns vout isns 0
-Xpass vin pg vout isns ar_pass
+Xpass vin vin pg vout isns ar_pass
 
 .control
 set num_threads=1
