@@ -40,14 +40,14 @@ echo "op point: VOUT $&vo V, PG $&pg V, bias node $&ib V, FB less REF $&balance 
 * SSE swings to WELL, which is VIN here, so each edge is read at 1 V.
 meas tran t_rise when v(x1.sse)=1.0 rise=1
 meas tran t_fall when v(x1.sse)=1.0 fall=1 from=4m
-meas tran uvlo_rising_v find v(vin) at=t_rise
-meas tran uvlo_falling_v find v(vin) at=t_fall
+meas tran vin_rise find v(vin) at=t_rise
+meas tran vin_fall find v(vin) at=t_fall
 meas tran t_band when v(vin)=2.75 fall=1 from=4m
-let uvlo_hysteresis_mv = 1000 * (uvlo_rising_v - uvlo_falling_v)
+let uvlo_hysteresis_mv = 1000 * (vin_rise - vin_fall)
 if $guard > 0
   wrdata uvlo.dat v(vin) v(vout) v(x1.sse)
-  echo "uvlo_rising_v = $&uvlo_rising_v"
-  echo "uvlo_falling_v = $&uvlo_falling_v"
+  echo "uvlo_rising_v = $&vin_rise"
+  echo "uvlo_falling_v = $&vin_fall"
   echo "uvlo_hysteresis_mv = $&uvlo_hysteresis_mv"
   echo "band_start_s = $&t_band"
   echo "band_end_s = $&t_fall"
