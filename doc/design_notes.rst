@@ -134,9 +134,53 @@ Trim solver and tester task
   15 mV before trim, so a tester that left the die at code 16 would have passed. The deck now prints
   vout_v only when the task passed as well as the operating-point guard, and the planted fault
   solver_sign_cosim reruns the row with the solver's sign error.
-- The tester's verify window was the whole +/-15 mV at 27 C. It is now -9.5 to +7.0 mV, the limit less
-  the drift of trimmed VOUT over supply and temperature and less 3.3 mV for the meter either way. An end
-  code without a neighbour, which the solver gives for a die past either end of the range, is rejected.
+- The tester's verify window was the whole +/-15 mV at 27 C. It is now -8.6 to +5.0 mV, the limit less
+  the drift of trimmed VOUT over supply and temperature and less 3.3 mV for the meter either way. The
+  meter's 3.3 mV is our assumption, not a measurement. An end code without a neighbour, which the solver
+  gives for a die past either end of the range, is rejected.
+- The window first allowed -2.2 to +4.7 mV of drift, but the trim bench came to read up to +5.47 mV at
+  fast, 125 C, so a die read at the window's top could leave the limit (Design review of the
+  architecture, Review of the current limiter, P4). The trim bench now prints drift_mv, trimmed VOUT at
+  the row's supply and temperature less the same die at 27 C and 3.3 V. With the supervisor in, on the
+  schematic netlists (`signoff sim` of trim at tt, slow and fast, 10 mismatch samples at -40 and 125 C)
+  it reads as below. The tester's drift bounds are -3.1 and +6.7 mV, about 1 mV beyond the worst
+  figure on each side, and our row trim_drift holds the circuit within exactly those bounds.
+  tests/test_trim_tester.py fails unless DRIFT_DOWN and DRIFT_UP equal the row's limits.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - corner
+       - drift at -40 C
+       - drift at 125 C
+       - trimmed VOUT at the row
+     * - tt
+       - -1.907 to -1.355 mV
+       - +3.553 to +4.185 mV
+       - 2.4949 to 2.5075 V
+     * - slow
+       - -1.990 to -1.502 mV
+       - +2.217 to +2.965 mV
+       - 2.4948 to 2.5063 V
+     * - fast
+       - -2.025 to -1.398 mV
+       - +5.041 to +5.612 mV
+       - 2.4946 to 2.5092 V
+
+  The narrower window rejects no die of the 500 offset draws at any corner of `make trim-spread`
+  (worst residual -4.2 mV), and trim_cosim on the schematic still trims all ten samples (2.4962 to
+  2.5039 V) and the far die (2.4987 V, code 4).
+- With the supervisor in, the trim bench's operating points stopped converging from ngspice's zero
+  start. Newton diverges in the loop, gmin and source stepping stop at the hysteresis of the EN filter
+  and the lock-out and at the bootstrapped well, and the fallback, a 10 us transient, ends inside the
+  soft start with VOUT at -0.54 V, which ngspice then takes as the operating point. In the first run 18
+  of the 20 at tt failed. Hints on six nets helped at tt only. Our reading is that a hint inside the
+  loop rails the amplifier before Newton is let go. The bench now names every net from one first
+  operating point, whose fallback runs 3 ms, and starts each operating point from the last one's
+  voltages on all of them. It walks to the row's supply and temperature in steps of at most 20 C and
+  0.1 V, halved where Newton still fails, and refuses any result that came from the fallback. On two
+  samples at slow, -40 C that the six hints did solve, it gives the same figures within 1 uV, and all
+  60 runs at the three corners now converge. A run takes about 13 s against about 3 s before.
 - A fixed settle of 150 us covered a fall of 12 codes only, so a solved code below about 9 would be read
   unsettled, because VOUT falls at about 1 mV/us once the pass turns off. The settle is now 80 us plus 9
   us for each code stepped, and the first code of a die counts as a step across the whole range. With 40

@@ -206,9 +206,9 @@ These are its findings.
      - The tester passed dies that the specification fails: its verify window was the whole +/-15 mV
        at 27 C, an end code raised no error, and a far code was read unsettled.
      - escapes at the production tester
-     - Verify window of -9.5 to +7.0 mV (the limit less the trimmed drift over supply and temperature
-       and 3.3 mV of meter error either way); an end code without a neighbour rejects the die; the
-       settle time grows by 9 us for each code stepped.
+     - Verify window of -8.6 to +5.0 mV (the limit less the tester's drift bounds, -3.1 and +6.7 mV
+       since P4, and 3.3 mV of meter error either way); an end code without a neighbour rejects the
+       die; the settle time grows by 9 us for each code stepped.
      - tests/test_trim_tester.py and tests/test_trim_cosim.py: a die past each end of the range is
        rejected, a die reading +14 mV after trim is rejected, code 2 is read settled, both window
        edges; trimmed_cosim still met.
@@ -258,3 +258,31 @@ One reviewer worked cases through the protection and reverse-blocking plan by ha
      - own rows short_circuit (at most 150 mA) and enable_full_load (an enable into 50 mA of constant
        current completes); the short bench prints pdiss_w.
 
+Review of the current limiter
+-----------------------------
+
+Two reviewers read the landed limiter, its benches and the tester, and ran their own decks through
+``signoff sim``. Of their findings, P1 to P3 concern the supervisor and the limit loop and are entered
+here as they are built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - P4
+     - The tester's verify window allowed +4.7 mV of drift over supply and temperature, but the trim
+       bench read up to +5.47 mV at fast, 125 C, so a die read at the window's top (+7.0 mV) could end
+       at +15.8 mV with the meter's error.
+     - a production escape against vout_trimmed
+     - The trim bench prints drift_mv. The tester's drift bounds are -3.1 and +6.7 mV, about 1 mV
+       beyond the -2.025 to +5.612 mV read at tt, slow and fast (schematic, 10 samples, -40 and
+       125 C), so the window is -8.6 to +5.0 mV.
+     - Built. Own row trim_drift at every corner, -40 and 125 C, 10 samples, limits -3.1 and +6.7 mV;
+       tests/test_trim_tester.py fails unless DRIFT_DOWN and DRIFT_UP in tester/trim_tester.sv equal
+       them; tests/test_trim_cosim.py rejects a die read at +6.9 mV and tries both window edges with
+       the solved code and with the neighbour kept.

@@ -22,14 +22,17 @@ module trim_tester #(
   localparam int ACK_LIMIT = 100000;    // cycles
 
   // VERIFY WINDOW
-  // Counts of 100 uV. Trimmed VOUT must stay within 2.500 V +/-15 mV over supply and temperature, and it
-  // moves by -2.2 to +4.7 mV from its 27 C value over them (trim at eight crossings, Design review of the
-  // architecture, "Review of the built macro"). We also allow 3.3 mV either way for the meter. The window
-  // at 27 C is therefore 15 - 4.7 - 3.3 = +7.0 mV above the target and -15 + 2.2 + 3.3 = -9.5 mV below
-  // it, a guard of 8.0 mV at the top and 5.5 mV at the bottom.
+  // Counts of 100 uV. Trimmed VOUT must stay within 2.500 V +/-15 mV over supply and temperature. The trim
+  // bench read it moving by -2.025 to +5.612 mV from its 27 C value (signoff sim of trim at tt, slow and
+  // fast on the schematic netlists, 10 mismatch samples at -40 and 125 C, both ends worst at fast), more
+  // than the +4.7 mV first assumed (Design review of the architecture, Review of the current limiter, P4).
+  // The drift bounds hold about 1 mV over those figures, and the trim_drift row holds the circuit within
+  // them, so DRIFT_DOWN and DRIFT_UP must change together with that row. The meter's 3.3 mV either way is
+  // our assumed figure, not a measured one. The window at 27 C is therefore 15 - 6.7 - 3.3 = +5.0 mV above
+  // the target and -15 + 3.1 + 3.3 = -8.6 mV below it.
   localparam int LIMIT = 150;
-  localparam int DRIFT_DOWN = 22;
-  localparam int DRIFT_UP = 47;
+  localparam int DRIFT_DOWN = 31;
+  localparam int DRIFT_UP = 67;
   localparam int METER_ERROR = 33;
   localparam logic [15:0] WINDOW_HIGH = TARGET + LIMIT - DRIFT_UP - METER_ERROR;
   localparam logic [15:0] WINDOW_LOW = TARGET - LIMIT + DRIFT_DOWN + METER_ERROR;

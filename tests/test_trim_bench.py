@@ -1,7 +1,7 @@
 import pytest
 
 from conftest import CASES
-from trim_bench import Die, TrimError, injections, read_spice, switch_nets
+from trim_bench import Die, TrimError, drift_mv, hint_lines, injections, node_voltages, read_spice, switch_nets
 
 
 def test_schematic_nets():
@@ -35,16 +35,23 @@ class FakeSpice:
         self.segment = segment
         self.levels = [0.0] * 5
         self.injected = None
+        self.commands = []
 
     def command(self, line):
+        self.commands.append(line)
         words = line.split()
         if words[0] == "alter" and words[1].startswith("vt"):
             self.levels[int(words[1][2:])] = float(words[2].split("=")[1])
         elif words[0] == "alter" and words[1].startswith("isw"):
             self.injected = int(words[1][3:]) if words[2] == "acmag=1" else None
+        elif words[0] == "print" and words[1] == "all":
+            return ["vout = 2.500000e+00", "pg = 2.190000e+00", "xcore.xdiv.seg1 = 1.0e-02",
+                    "vin#branch = -1.2e-03", "m.xcore.xm1.msky130_fd_pr__nfet_g5v0d10v5#body = 1e-09"]
         return []
 
     def value(self, expression):
+        if not expression.startswith("real("):
+            return {"v(vout)": 2.5, "v(pg)": 2.19, "v(xcore.iba)": 1.0, "v(fb) - v(vref)": 0.0}[expression]
         bit = self.injected
         upper = f"xcore.xdiv.seg{1 << bit}"
         lower = f"xcore.xdiv.seg{1 << (bit - 1)}" if bit else "0"
@@ -56,13 +63,16 @@ class FakeSpice:
         return 1.0 / conductance
 
 
+HINTS = {"vout": 2.5, "pg": 2.19, "xcore.xdiv.seg1": 0.01}
+
+
 def test_switch_resistance_known_answer():
     closed = {0: 3.8, 1: 7.7, 2: 15.3, 3: 30.6, 4: 61.3}
     segment = {bit: 380.0 * (1 << bit) for bit in range(5)}
     nets = switch_nets(read_spice(CASES / "core_schematic.spice"))
-    ohms = Die(FakeSpice(closed, segment), nets).switch_resistance(31)
+    ohms = Die(FakeSpice(closed, segment), nets, HINTS).switch_resistance(31)
     assert ohms == pytest.approx(closed, rel=1e-9, abs=0)
-    ohms = Die(FakeSpice(closed, segment), nets).switch_resistance(0b10010)
+    ohms = Die(FakeSpice(closed, segment), nets, HINTS).switch_resistance(0b10010)
     assert sorted(ohms) == [1, 4]
 
 
@@ -70,14 +80,75 @@ def test_switch_that_changes_nothing_fails():
     nets = switch_nets(read_spice(CASES / "core_schematic.spice"))
     spice = FakeSpice({bit: float("inf") for bit in range(5)}, {bit: 380.0 for bit in range(5)})
     with pytest.raises(TrimError, match="closed against"):
-        Die(spice, nets).switch_resistance(31)
+        Die(spice, nets, HINTS).switch_resistance(31)
 
 
 def test_guard_needs_balance():
-    die = Die(FakeSpice({}, {}), {})
+    die = Die(FakeSpice({}, {}), {}, HINTS)
     point = {"vout": 2.5, "pg": 2.0, "iba": 1.0, "balance": 0.004}
     die.guard(point, "here")
     with pytest.raises(TrimError, match="out of balance"):
         die.guard(dict(point, balance=0.012), "here")
     with pytest.raises(TrimError, match="VOUT"):
         die.guard(dict(point, vout=2.3), "here")
+
+
+def test_drift_known_answer():
+    assert drift_mv(2.5055, 2.5) == pytest.approx(5.5, abs=1e-9)
+    assert drift_mv(2.5, 2.5055) == pytest.approx(-5.5, abs=1e-9)
+    assert drift_mv(2.49, 2.4911) == pytest.approx(-1.1, abs=1e-9)
+
+
+def test_hints_exclude_branches_and_device_nodes():
+    values = node_voltages(FakeSpice({}, {}))
+    assert values == {"vout": 2.5, "pg": 2.19, "xcore.xdiv.seg1": 0.01}
+    assert hint_lines(sorted(values)).splitlines() == [
+        ".param hint0=0", ".param hint1=0", ".param hint2=0",
+        ".nodeset v(pg)={hint0}", ".nodeset v(vout)={hint1}", ".nodeset v(xcore.xdiv.seg1)={hint2}"]
+
+
+def test_missing_node_voltages_fail():
+    spice = FakeSpice({}, {})
+    spice.command = lambda line: ["pg = 2.19"]
+    with pytest.raises(TrimError, match="no node voltages"):
+        node_voltages(spice)
+
+
+class FallbackSpice(FakeSpice):
+    """Falls back to ngspice's transient op whenever the temperature moves more than limit from the last solution."""
+
+    def __init__(self, limit):
+        super().__init__({}, {})
+        self.limit = limit
+        self.temp = 27.0
+        self.solved = [27.0]
+
+    def command(self, line):
+        if line.startswith("option temp="):
+            self.temp = float(line.split("=")[1])
+        if line == "op":
+            self.commands.append(line)
+            if abs(self.temp - self.solved[-1]) > self.limit:
+                return ["Note: Transient op started", "Note: Transient op finished successfully"]
+            self.solved.append(self.temp)
+            return []
+        return super().command(line)
+
+
+def test_transient_fallback_is_no_solution():
+    die = Die(FallbackSpice(limit=100.0), {}, HINTS)
+    die.temp = 140.0
+    with pytest.raises(TrimError, match="no DC solution at code 16"):
+        die.measure(16)
+
+
+def test_supply_walks_and_halves_its_steps():
+    spice = FallbackSpice(limit=12.0)
+    die = Die(spice, {}, HINTS)
+    die.set_supply(2.75, -40.0)
+    assert spice.solved[-1] == pytest.approx(-40.0)
+    assert max(abs(b - a) for a, b in zip(spice.solved, spice.solved[1:])) <= 12.0
+    assert die.vin == pytest.approx(2.75) and die.temp == pytest.approx(-40.0)
+    assert "alter vin dc=2.750000" in spice.commands
+    with pytest.raises(TrimError, match="no DC solution at"):
+        Die(FallbackSpice(limit=0.5), {}, HINTS).set_supply(3.3, 125.0)

@@ -62,17 +62,24 @@ def test_far_code_read_settled(tmp_path):
     assert steps["result"]["pass"] == "1"
 
 
-# The die's 4-unit segment is heavy, so its solved code 12 and neighbour 13 both read off by heavy.
-@pytest.mark.parametrize("heavy, code, vout, passed", [
-    (1640, 12, 25140, "0"),     # +14 mV after trim
-    (940, 12, 25070, "1"),      # +7.0 mV, the top of the window
-    (950, 12, 25071, "0"),
-    (-1510, 13, 24905, "1"),    # -9.5 mV, the bottom of the window
-    (-1520, 13, 24904, "0"),
+# The die's 4-unit segment is heavy, which the readings at codes 8, 16 and 24 never see. The window is
+# -8.6 to +5.0 mV. At each edge one die keeps its solved code and another the neighbour: codes 12 and 13
+# both carry the heavy segment, code 15 does and 16 does not.
+@pytest.mark.parametrize("offset, heavy, solved, code, vout, passed", [
+    (2960, 1640, 12, 12, 25140, "0"),    # +14 mV after trim
+    (2960, 930, 12, 12, 25069, "0"),     # +6.9 mV, with 5.5 mV of drift and the meter up to +15.7 mV
+    (2960, 740, 12, 12, 25050, "1"),     # +5.0 mV, the top of the window, solved code kept
+    (2960, 750, 12, 12, 25051, "0"),
+    (500, -500, 15, 16, 25050, "1"),     # top of the window, neighbour kept
+    (510, -500, 15, 16, 25051, "0"),
+    (2960, -1420, 12, 13, 24914, "1"),   # -8.6 mV, the bottom of the window, neighbour kept
+    (2960, -1430, 12, 13, 24913, "0"),
+    (2600, -1060, 13, 13, 24914, "1"),   # bottom of the window, solved code kept
+    (2600, -1070, 13, 13, 24913, "0"),
 ])
-def test_verify_window(tmp_path, heavy, code, vout, passed):
-    steps = run_die(tmp_path, "+offset=2960", f"+heavy={heavy}")
-    assert steps["solve"]["code"] == "12"
+def test_verify_window(tmp_path, offset, heavy, solved, code, vout, passed):
+    steps = run_die(tmp_path, f"+offset={offset}", f"+heavy={heavy}")
+    assert steps["solve"]["code"] == str(solved)
     assert steps["result"] == {"code": str(code), "vout": str(vout), "pass": passed}
     assert ("reject" in steps) == (passed == "0")
     if passed == "0":

@@ -1,5 +1,7 @@
 import csv
+import re
 import subprocess
+import tomllib
 
 import pytest
 
@@ -7,6 +9,8 @@ from conftest import CASES, FAULTS, ROOT, patched_copy
 from trim_spread import SpreadError, die_problems, parse_log, residual_mv, simulate
 
 WORK = ROOT / "build" / "tester"
+TESTER = ROOT / "tester" / "trim_tester.sv"
+CONFIG = ROOT / "signoff" / "armor_rail.toml"
 DIES = CASES / "trim_tester_dies.csv"
 FAR_CODE = 2
 
@@ -117,3 +121,81 @@ def test_truncated_log_fails(known_run):
     text = (folder / "run.log").read_text()
     with pytest.raises(SpreadError, match="no result"):
         parse_log(text[:text.rindex("trim result")] + f"harness dies={len(KNOWN)}\n")
+
+
+# DRIFT BOUNDS AGAINST THE TRIM_DRIFT ROW
+def window_drift(path):
+    """(DRIFT_DOWN, DRIFT_UP) of the tester's verify window, in counts of 100 uV."""
+    text = path.read_text()
+    counts = []
+    for name in ("DRIFT_DOWN", "DRIFT_UP"):
+        found = re.findall(rf"^\s*localparam\s+int\s+{name}\s*=\s*([^;]*);", text, re.MULTILINE)
+        if len(found) != 1:
+            raise ValueError(f"{path} sets {name} {len(found)} times")
+        if not re.fullmatch(r"\d+", found[0].strip()):
+            raise ValueError(f"{path} sets {name} to {found[0].strip()!r}, not a count")
+        counts.append(int(found[0]))
+    return tuple(counts)
+
+
+def drift_row(path):
+    """(min, max) in mV of the trim_drift row."""
+    with open(path, "rb") as handle:
+        rows = [row for row in tomllib.load(handle).get("spec", []) if row.get("name") == "trim_drift"]
+    if len(rows) != 1:
+        raise ValueError(f"{path} holds {len(rows)} trim_drift rows")
+    row = rows[0]
+    if row.get("figure") != "trim.drift_mv" or row.get("unit") != "mV":
+        raise ValueError(f"trim_drift reads {row.get('figure')} in {row.get('unit')}, not trim.drift_mv in mV")
+    if not all(isinstance(row.get(key), (int, float)) for key in ("min", "max")):
+        raise ValueError("trim_drift needs a number for both min and max")
+    return row["min"], row["max"]
+
+
+def drift_problems(counts, bounds):
+    """Where the tester's drift bounds and the row's limits differ; empty when they agree."""
+    down, up = counts
+    low, high = bounds
+    problems = []
+    if round(-low * 10, 6) != down:
+        problems.append(f"DRIFT_DOWN is {down / 10} mV, the row's min {low} mV")
+    if round(high * 10, 6) != up:
+        problems.append(f"DRIFT_UP is {up / 10} mV, the row's max {high} mV")
+    return problems
+
+
+def test_drift_bounds_are_the_trim_drift_row():
+    assert drift_problems(window_drift(TESTER), drift_row(CONFIG)) == []
+
+
+def test_drift_mismatch_caught():
+    assert drift_problems((31, 67), (-3.1, 6.7)) == []
+    assert len(drift_problems((31, 67), (-3.1, 6.8))) == 1
+    assert len(drift_problems((31, 68), (-3.1, 6.7))) == 1
+    assert len(drift_problems((31, 67), (3.1, 6.7))) == 1
+    assert len(drift_problems((67, 31), (-3.1, 6.7))) == 2
+
+
+@pytest.mark.parametrize("name, message", [
+    ("trim_tester_no_drift_up.sv", "DRIFT_UP 0 times"),
+    ("trim_tester_drift_twice.sv", "DRIFT_DOWN 2 times"),
+    ("trim_tester_drift_garbled.sv", "not a count"),
+])
+def test_garbled_tester_fails(name, message):
+    with pytest.raises(ValueError, match=message):
+        window_drift(CASES / name)
+
+
+@pytest.mark.parametrize("name, message", [
+    ("trim_drift_missing.toml", "0 trim_drift rows"),
+    ("trim_drift_no_max.toml", "both min and max"),
+    ("trim_drift_figure.toml", "not trim.drift_mv"),
+])
+def test_garbled_row_fails(name, message):
+    with pytest.raises(ValueError, match=message):
+        drift_row(CASES / name)
+
+
+def test_missing_tester_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        window_drift(tmp_path / "trim_tester.sv")
