@@ -238,16 +238,21 @@ riser("GND", 118000, [replica_sink["GND"][0], tail_tap, substrate])
 riser("GATE", 119700, [replica_sink["GATE"][0], pad(119700, CHANNEL["GATE"])])
 
 # MIRROR
-# M3 and M4 interdigitated ABBA in a WELL nwell with its n-tap ring, sources on VIN
+# M3 and M4 interdigitated ABBA in a WELL nwell with its n-tap ring, sources on VIN. XMEG, which
+# parks GATE at VIN while EN is low, sits to their right in the same ring.
 W = "WELL"
 mirror = fingers(MIRROR_X, MIRROR_Y, "pmos", 15000, 1000, [V, X, V, E, V, E, V, X, V], ["GATE"] * 8, top={"GATE"})
-mirror_well = ring(db.Box(MIRROR_X - 2500, MIRROR_Y - 2500, MIRROR_X + 13100, MIRROR_Y + 18500), "n", W)
-draw("nwell", db.Box(MIRROR_X - 2830, MIRROR_Y - 2830, MIRROR_X + 13430, MIRROR_Y + 18830))
+gate_park = fingers(MIRROR_X + 12600, MIRROR_Y + 7000, "pmos", 1000, 500, ["GATE", V], ["ENI"], tracks="above")
+mirror_well = ring(db.Box(MIRROR_X - 2500, MIRROR_Y - 2500, MIRROR_X + 16800, MIRROR_Y + 18500), "n", W)
+draw("nwell", db.Box(MIRROR_X - 2830, MIRROR_Y - 2830, MIRROR_X + 17130, MIRROR_Y + 18830))
 riser(V, 97000, [mirror[V][0], pad(97000, CHANNEL[V])])
 riser(X, 98500, [mirror[X][0], pad(98500, CHANNEL[X])])
 riser("GATE", 100000, [mirror["GATE"][0], pad(100000, CHANNEL["GATE"])])
 riser(E, 104000, [mirror[E][0], pad(104000, CHANNEL[E])])
 riser(W, 107700, [mirror_well[0], mirror_well[1], pad(107700, CHANNEL[W])])
+riser("ENI", 109140, [gate_park["ENI"][0], pad(109140, CHANNEL["ENI"])])
+riser("GATE", 110100, [extend("GATE", gate_park["GATE"][0], 110100), pad(110100, CHANNEL["GATE"])])
+riser(V, 111100, [extend(V, gate_park[V][0], 111100), pad(111100, CHANNEL[V])])
 
 # BUFFER
 # The follower's 12 um fingers, then the replica's on a diffusion of their own, since the
