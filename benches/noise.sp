@@ -29,7 +29,7 @@ Iload vout 0 dc {iload}
 
 * CHANNEL-NOISE INJECTIONS
 * A fully-on nfet_g5v0d10v5 or native device (trim and EN switches, the limiter's fold-back switch
-* and ramp device) has no usable channel noise in the kit. Each such switch gets a unit current
+* and ramp device, the supervisor's logic) has no usable channel noise in the kit. Each such switch gets a unit current
 * across its two nets, and the post script takes its conductance and its transfer to VOUT from the
 * response.
 Iseg16 xcore.xdiv.seg16 xcore.xdiv.seg8 dc 0 ac 0
@@ -40,6 +40,19 @@ Iseg1 xcore.xdiv.seg1 0 dc 0 ac 0
 Ikick xcore.xbias.kick 0 dc 0 ac 0
 Ifold xlimit.refs xlimit.foldr dc 0 ac 0
 Iramp xlimit.rdiode xlimit.join dc 0 ac 0
+* The supervisor's logic and lock-out switches, each fully on in regulation
+Ischmitt1 xguard.snl 0 dc 0 ac 0
+Ischmitt2 xguard.enfb xguard.snl dc 0 ac 0
+Iuvbottom xguard.uvb 0 dc 0 ac 0
+Iuvhyst xguard.uvh xguard.uvt dc 0 ac 0
+Iuvinv xguard.uvn 0 dc 0 ac 0
+Iprinv xguard.prn 0 dc 0 ac 0
+Irevinv xguard.rev 0 dc 0 ac 0
+Inand1 xguard.ssb xguard.sa1 dc 0 ac 0
+Inand2 xguard.sa1 xguard.sa2 dc 0 ac 0
+Inand3 xguard.sa2 0 dc 0 ac 0
+Inand4 enb xguard.sb1 dc 0 ac 0
+Inand5 xguard.sb1 0 dc 0 ac 0
 
 .control
 set num_threads=1
@@ -119,6 +132,90 @@ if $guard > 0
   wrdata inject_ramp.dat transfer local
   echo "noise_candidate iramp inject_ramp.dat"
   alter iramp acmag=0
+  alter ischmitt1 acmag=1
+  ac dec 20 10 100k
+  let transfer = v(vout)
+  let local = -v(xguard.snl)
+  wrdata inject_schmitt1.dat transfer local
+  echo "noise_candidate ischmitt1 inject_schmitt1.dat"
+  alter ischmitt1 acmag=0
+  alter ischmitt2 acmag=1
+  ac dec 20 10 100k
+  let transfer = v(vout)
+  let local = v(xguard.snl) - v(xguard.enfb)
+  wrdata inject_schmitt2.dat transfer local
+  echo "noise_candidate ischmitt2 inject_schmitt2.dat"
+  alter ischmitt2 acmag=0
+  alter iuvbottom acmag=1
+  ac dec 20 10 100k
+  let transfer = v(vout)
+  let local = -v(xguard.uvb)
+  wrdata inject_uvbottom.dat transfer local
+  echo "noise_candidate iuvbottom inject_uvbottom.dat"
+  alter iuvbottom acmag=0
+  alter iuvhyst acmag=1
+  ac dec 20 10 100k
+  let transfer = v(vout)
+  let local = v(xguard.uvt) - v(xguard.uvh)
+  wrdata inject_uvhyst.dat transfer local
+  echo "noise_candidate iuvhyst inject_uvhyst.dat"
+  alter iuvhyst acmag=0
+  alter iuvinv acmag=1
+  ac dec 20 10 100k
+  let transfer = v(vout)
+  let local = -v(xguard.uvn)
+  wrdata inject_uvinv.dat transfer local
+  echo "noise_candidate iuvinv inject_uvinv.dat"
+  alter iuvinv acmag=0
+  alter iprinv acmag=1
+  ac dec 20 10 100k
+  let transfer = v(vout)
+  let local = -v(xguard.prn)
+  wrdata inject_prinv.dat transfer local
+  echo "noise_candidate iprinv inject_prinv.dat"
+  alter iprinv acmag=0
+  alter irevinv acmag=1
+  ac dec 20 10 100k
+  let transfer = v(vout)
+  let local = -v(xguard.rev)
+  wrdata inject_revinv.dat transfer local
+  echo "noise_candidate irevinv inject_revinv.dat"
+  alter irevinv acmag=0
+  alter inand1 acmag=1
+  ac dec 20 10 100k
+  let transfer = v(vout)
+  let local = v(xguard.sa1) - v(xguard.ssb)
+  wrdata inject_nand1.dat transfer local
+  echo "noise_candidate inand1 inject_nand1.dat"
+  alter inand1 acmag=0
+  alter inand2 acmag=1
+  ac dec 20 10 100k
+  let transfer = v(vout)
+  let local = v(xguard.sa2) - v(xguard.sa1)
+  wrdata inject_nand2.dat transfer local
+  echo "noise_candidate inand2 inject_nand2.dat"
+  alter inand2 acmag=0
+  alter inand3 acmag=1
+  ac dec 20 10 100k
+  let transfer = v(vout)
+  let local = -v(xguard.sa2)
+  wrdata inject_nand3.dat transfer local
+  echo "noise_candidate inand3 inject_nand3.dat"
+  alter inand3 acmag=0
+  alter inand4 acmag=1
+  ac dec 20 10 100k
+  let transfer = v(vout)
+  let local = v(xguard.sb1) - v(enb)
+  wrdata inject_nand4.dat transfer local
+  echo "noise_candidate inand4 inject_nand4.dat"
+  alter inand4 acmag=0
+  alter inand5 acmag=1
+  ac dec 20 10 100k
+  let transfer = v(vout)
+  let local = -v(xguard.sb1)
+  wrdata inject_nand5.dat transfer local
+  echo "noise_candidate inand5 inject_nand5.dat"
+  alter inand5 acmag=0
 else
   echo "guard: operating point out of range, no figure"
 end
