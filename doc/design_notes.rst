@@ -261,6 +261,43 @@ amplifier at slow, 125 C leaves balance by 10.5 mV and the guard refused the run
 2.5 V without overshoot, because Cff carries the fast rise of VOUT straight to FB and the amplifier leaves
 its rail before VOUT arrives.
 
+Supervisor
+----------
+
+The supervisor, ar_guard, decides when the macro may run. Its own bias is 1.5 Mohm from WELL into a
+diode, switched by the filtered EN, so it never depends on the enable it produces. The lock-out compares
+VIN through a 50-unit res_high_po divider with VREF on a native pair, as the amplifier does, and shorts
+three units of the divider once it has released. The VREF-present comparator needs a coarse reference
+near 0.6 V. A trial deck through ``signoff sim`` (not kept) compared a diode's VGS less a native
+follower's at the same current for several native sizes. At W/L = 2/2 it read 0.56 to 0.62 V over the
+corners at -40 and 125 C, where W/L = 8/1 read 0.69 to 0.75 V and 1/8 read 0.29 to 0.45 V. The reverse
+comparator is common-gate: a PMOS diode from VOUTS sets the gate line, and a PMOS from VIN a quarter
+wider at the same current pulls its output up while VIN is above VOUTS less about 8 mV. It runs with EN
+low from a stack of eight 20 um PMOS on WELL (60 to 340 nA), and the EN bias adds 0.8 uA a branch
+for speed.
+
+- The first cut drew 73 to 102 uA with EN low (shutdown bench, extracted core), against 0.14 to 0.27 uA
+  before the supervisor. With the tail off, the natives of each comparator's pair still conduct, so
+  the mirror fed the output's pull-down through the pair. A PMOS switch on the comparators' mirror
+  supply, off with EN low, removed most of it. The rest, 8.7 uA at fast, came the same way from the
+  amplifier: the new NMOS that holds EAO at GND drew the mirror's current through the native pair.
+  A PMOS now parks the mirror's gate at VIN while ENI is low. The shutdown current is 0.32 uA at tt and
+  0.60 uA at fast, 3.6 V, 125 C (own row shutdown_current, at most 1 uA).
+- With the pass well on WELL, ngspice found no operating point in some benches (vin_loss at fast,
+  -40 C, line_drop at slow, -40 C and fast, 125 C): Newton, gmin stepping and source stepping all
+  failed, and the 10 us transient that ngspice then runs ended in the middle of the soft start with
+  VOUT near 1.2 V. Removing the VOUTS well switch alone let the operating point converge, and neither
+  node sets, a smaller switch, gmin, rshunt nor more stepping did. The sign-off configuration now sets
+  ``optran 1 1 1 1u 3m 0``, so the fallback transient outlasts the soft start (about 1.3 ms), and every
+  such run starts from the settled state. The trim bench, which starts its own ngspice, solves each
+  operating point from the last one instead.
+- The lock-out bench first measured its thresholds into vectors named as the printed figures, and
+  signoff read both the measure's line and the echo as values of the row. The measures now have names
+  of their own.
+- The supervisor's logic devices that are fully on in regulation (the Schmitt trigger's NMOS, the
+  lock-out's bottom and hysteresis switches, the inverters and the NAND stacks) give non-finite channel
+  noise like the trim switches. The noise bench injects across each of them.
+
 Simulator traps
 ---------------
 
