@@ -10,7 +10,7 @@ BENCHES := power_up bias_start enable_start trim dropout stability noise psrr lo
 check: test signoff trim-spread
 
 COSIM := build/cosim/trim_cosim.vvp
-PLOT_BENCHES := noise psrr stability load_step foldback enable_start
+PLOT_BENCHES := noise psrr stability load_step foldback enable_start vin_loss
 
 $(VENV)/bin/pytest:
 	$(PYTHON) -m venv $(VENV)

@@ -18,6 +18,8 @@ TYPICAL = "tt"
 TABLE_COLUMNS = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 VALUES_COLUMNS = ["row", "where", "value", "unit", "netlist"]
 PIN_FIELDS = ("name", "type", "level", "function")
+STATE_FIELDS = [("en", "EN"), ("vin", "VIN"), ("vref", "VREF"), ("reverse", "VIN against VOUT"),
+                ("pass", "Pass device"), ("well", "Pass well"), ("ramp", "Soft-start ramp")]
 CURVES = [
     ("noise_density.png", "noise", "Output noise density at 10 mA and code 16"),
     ("psrr.png", "psrr", "Power-supply rejection at 10 mA and code 16"),
@@ -25,6 +27,8 @@ CURVES = [
     ("load_step.png", "load_step", "Load step from 1 to 50 mA and back with 1 us edges, ESR 10 mohm"),
     ("foldback.png", "foldback", "VOUT against load current through the current limit and fold-back"),
     ("enable.png", "enable_start", "VOUT and VIN current after EN rises at 125 C into 1 uF and a 1 mA load"),
+    ("vin_loss.png", "vin_loss", "VOUT, VIN-pin current and pass well as VIN falls to 0 V in 1 us at 125 C, "
+     "1 uF and 1 mA"),
 ]
 DRAWN = [("ar_core", "core_run"), ("ar_limit", "limit_run")]
 SHORT = {"rshort": 0.05}
@@ -38,6 +42,31 @@ PROTECTION = [
     ("Enable time at 50 mA (us)", "enable_start", "enable_us", 1, {"iload": 0.05}, False),
     ("Restart inrush (mA)", "restart", "restart_ma", 1, {}, False),
     ("Ripple limiting into 1 ohm (mV)", "short", "ripple_mv", 1, {"rshort": 1}, False),
+]
+OWN = "own"
+SUPERVISOR = [
+    # figure, conditions, row, parameters (OWN: the corner's own supply and temperature)
+    ("Lock-out, VIN rising", "VIN 0 to 3.6 V at 1 V/ms, EN tied to VIN, 1 mA; VIN where SSE rises",
+     "uvlo_rising", {}),
+    ("Lock-out, VIN falling", "VIN 3.6 to 1.5 V at 1 V/ms; VIN where SSE falls", "uvlo_falling", {}),
+    ("Lock-out hysteresis", "rising less falling threshold", "uvlo_hysteresis", {}),
+    ("EN filter, falling edge", "EN falling to SSE falling, 50 ohm load", "en_filter_fall", {}),
+    ("EN filter, rising edge", "EN rising to SSE rising, 50 ohm load", "en_filter_rise", {}),
+    ("Lowest VOUT, EN glitch", "EN low for 1 us with 100 ns edges, 50 ohm load", "en_glitch", {}),
+    ("Reverse current, 1 us fall", "peak out of the VIN pin as VIN falls to 0 V in 1 us, 1 uF, 1 mA",
+     "reverse_current", {"tfall": 1e-6}),
+    ("Reverse current, 10 us fall", "the same with a 10 us fall", "reverse_current", {"tfall": 1e-5}),
+    ("Reverse leakage", "VIN held at 0 V, VOUT held at 2.55 V, EN low; out of the VIN pin",
+     "reverse_leakage", {"rvin": 1}),
+    ("VIN left open", "VIN open through 1 Mohm, VOUT held at 2.55 V, EN low; VIN's level",
+     "reverse_open_vin", {"rvin": 1e6}),
+    ("Inrush after a brown-out to 1.0 V", "VIN at 1.0 V for 1 ms, back in 10 us; peak less the 1 mA load",
+     "brownout_inrush", {"vsag": 1.0}),
+    ("Inrush after a brown-out to 2.0 V", "the same at 2.0 V", "brownout_inrush", {"vsag": 2.0}),
+    ("Inrush after a late VREF", "VREF steps 0 to 0.8 V 2 ms after VIN and EN; peak less the 1 mA load",
+     "vref_late", {"vref_final": 0.8}),
+    ("Shutdown current", "EN low, VOUT held at 0 V, each corner's own supply and temperature",
+     "shutdown_current", OWN),
 ]
 
 
@@ -77,6 +106,28 @@ def read_pins(path):
     if not pins or len(set(names)) != len(names):
         raise DataError(f"{path} names no pin, or one pin twice")
     return " ".join(paragraph.split()), pins
+
+
+def read_states(path):
+    """[(cells in STATE_FIELDS order)] of the state table file."""
+    try:
+        with open(path, "rb") as handle:
+            data = tomllib.load(handle)
+    except (OSError, tomllib.TOMLDecodeError) as err:
+        raise DataError(f"cannot read {path}: {err}") from err
+    keys = [key for key, _ in STATE_FIELDS]
+    if sorted(data) != ["state"] or not isinstance(data["state"], list):
+        raise DataError(f"{path} must hold [[state]] tables and nothing else")
+    states = []
+    for number, state in enumerate(data["state"], 1):
+        if sorted(state) != sorted(keys) or not all(isinstance(state[key], str) and state[key].strip()
+                                                    for key in keys):
+            raise DataError(f"{path}: state {number} needs {', '.join(keys)} and nothing else")
+        states.append(tuple(" ".join(state[key].split()) for key in keys))
+    inputs = [state[:4] for state in states]
+    if not states or len(set(inputs)) != len(inputs):
+        raise DataError(f"{path} gives no state, or the same inputs twice")
+    return states
 
 
 def number_or_none(text, where):
@@ -341,32 +392,81 @@ def benches_netlist(run, benches):
     return joined(f"bench {bench} on {words[bench]}" for bench in benches)
 
 
-def printed_figures(run, corners, bench, name, count=1, **params):
+def corner_conditions(path):
+    """{corner: (supply, temperature)} of the [[corner]] tables of a limits file."""
+    try:
+        with open(path, "rb") as handle:
+            corners = tomllib.load(handle)["corner"]
+        return {corner["name"]: (float(corner["vdd"]), float(corner["temp"])) for corner in corners}
+    except (OSError, KeyError, TypeError, ValueError, tomllib.TOMLDecodeError) as err:
+        raise DataError(f"cannot read the corners of {path}: {err}") from err
+
+
+def printed_figures(run, corners, bench, name, count=1, own=None, **params):
     """[(corner, where, values)] of a figure that each run of a bench at these parameters prints count times.
 
-    Every corner must have a run, and the runs come in corner, temperature and supply order.
+    Every corner must have a run, and the runs come in corner, temperature and supply order. With own
+    ({corner: (supply, temperature)}) only the runs at each corner's own supply and temperature count.
+    signoff runs a deck once for each row that names it, so folders with the same deck are one run.
     """
     base = Path(run) / "spec" / bench
     folders = sorted(path.parent for path in base.glob("*/run.log"))
     if not folders:
         raise DataError(f"no run folder of bench {bench} under {Path(run) / 'spec'}")
-    found = []
+    found, decks = [], {}
     for folder in folders:
         deck = read_deck(folder)
+        corner = corner_of_folder(folder, corners)
         if not deck_matches(deck, **params):
+            continue
+        if own is not None and not (math.isclose(deck["vdd"], own[corner][0], abs_tol=1e-9)
+                                    and math.isclose(deck["temp"], own[corner][1], abs_tol=1e-9)):
             continue
         values = read_figures(folder).get(name, [])
         if len(values) != count or not all(math.isfinite(value) for value in values):
             raise DataError(f"{folder / 'run.log'}: expected {count} finite '{name} = ...' "
                             f"line{'s' if count > 1 else ''}, found {len(values)}")
-        corner = corner_of_folder(folder, corners)
+        same = decks.setdefault(tuple(deck["lines"]), (folder, values))
+        if same[0] != folder:
+            if same[1] != values:
+                raise DataError(f"{same[0]} and {folder} ran the same deck and printed different {name}")
+            continue
         where = f"{corner}, {deck['vdd']:g} V, {deck['temp']:g} C"
         found.append(((list(corners).index(corner), deck["temp"], deck["vdd"]), corner, where, values))
     missing = [corner for corner in corners if corner not in {entry[1] for entry in found}]
     if missing:
         at = "".join(f", {key}={value:g}" for key, value in params.items())
+        at += ", at the corners' own supply and temperature" if own is not None else ""
         raise DataError(f"bench {bench}{at} has no run at {joined(missing)} under {base}")
     return [entry[1:] for entry in sorted(found)]
+
+
+def supervisor_figures(run, corners, own, rows, values):
+    """[(figure, conditions, row, unit, summary)] of SUPERVISOR, each checked against the row's values.
+
+    The figures of one row, over all its entries, must be the values that signoff gives the row, so
+    that the section and the table of rows cannot part.
+    """
+    rows = {row["name"]: row for row in rows}
+    figures, printed = [], {}
+    for heading, conditions, name, params in SUPERVISOR:
+        if name not in rows:
+            raise DataError(f"no configuration names the row {name}")
+        bench, figure_name = rows[name]["figure"].split(".", 1)
+        if params == OWN:
+            found = printed_figures(run, corners, bench, figure_name, own=own)
+        else:
+            found = printed_figures(run, corners, bench, figure_name, **params)
+        entries = [(corner, value) for corner, _, found_values in found for value in found_values]
+        printed.setdefault(name, []).extend(value for _, value in entries)
+        figures.append((heading, conditions, name, rows[name].get("unit", ""), summarize(entries)))
+    for name, found in printed.items():
+        given = sorted(value for _, value, _, _ in values.get(name, []))
+        if len(given) != len(found) or not all(math.isclose(a, b, rel_tol=1e-4, abs_tol=1e-12)
+                                               for a, b in zip(sorted(found), given)):
+            raise DataError(f"row {name}: the supervisor section reads {len(found)} values from the run "
+                            f"folders and values.csv gives {len(given)}, or they differ")
+    return figures
 
 
 def corner_spans(found):
@@ -457,6 +557,22 @@ def protection_lines(columns, corners):
     return lines
 
 
+def state_lines(states):
+    lines = ["| " + " | ".join(heading for _, heading in STATE_FIELDS) + " |",
+             "|---" * len(STATE_FIELDS) + "|"]
+    lines.extend("| " + " | ".join(state) + " |" for state in states)
+    return lines
+
+
+def supervisor_lines(figures):
+    lines = ["| Figure | Conditions | Min | Typ (tt) | Max | Unit | Row |",
+             "|---|---|---|---|---|---|---|"]
+    for heading, conditions, row, unit, summary in figures:
+        lines.append(f"| {heading} | {conditions} | {figure(summary['min'])} | {typical_words(summary['typical'])} | "
+                     f"{figure(summary['max'])} | {unit} | {row} |")
+    return lines
+
+
 def build(args):
     run = Path(args.run)
     limits = read_limits(args.limits)
@@ -496,9 +612,13 @@ def build(args):
         raise DataError(f"armor_rail's ports are {' '.join(ports)}, {args.pins} has "
                         f"{' '.join(pin[0] for pin in pins)}")
 
+    states = read_states(args.states)
     corners = read_corners(args.limits)
-    shutdown = printed_figures(run, corners, "shutdown", "ishdn_ua")
-    leakage = printed_figures(run, corners, "shutdown", "leak_ua")
+    shutdown = printed_figures(run, corners, "shutdown", "ishdn_ua", temp=125, vdd=3.6)
+    leakage = printed_figures(run, corners, "shutdown", "leak_ua", temp=125, vdd=3.6)
+    supervisor = supervisor_figures(run, corners, corner_conditions(args.limits), limits + own, values)
+    supervisor_benches = list(dict.fromkeys(row["figure"].split(".")[0] for row in limits + own
+                                            if row["name"] in {name for _, _, name, _ in SUPERVISOR}))
     protection = [(heading, both, corner_spans(printed_figures(run, corners, bench, name, count, **params)))
                   for heading, bench, name, count, params, both in PROTECTION]
     shorts = printed_figures(run, corners, "short", "pdiss_w", **SHORT)
@@ -516,8 +636,9 @@ def build(args):
     return {
         "limits": limits, "own": own, "table": table, "values": values, "pending": pending, "run": run,
         "config": config, "report": report, "drawn": drawn, "changed": changed, "areas": areas,
-        "pin_text": pin_text, "pins": pins, "corners": corners,
-        "shutdown": shutdown, "leakage": leakage, "spread": spread,
+        "pin_text": pin_text, "pins": pins, "states": states, "corners": corners,
+        "shutdown": shutdown, "leakage": leakage, "spread": spread, "supervisor": supervisor,
+        "supervisor_netlist": benches_netlist(run, supervisor_benches),
         "protection": protection, "dissipation": dissipation,
         "shutdown_netlist": bench_netlist(run, "shutdown"),
         "protection_netlist": benches_netlist(run, protection_benches), "logic": logic,
@@ -540,7 +661,7 @@ def render(data):
     add(f"*Generated by `{command}` (make datasheet) from {data['run']}/spec/table.md, "
         f"{data['run']}/spec/values.csv, {data['run']}/report.json and the run folders beside them, "
         + "".join(f"{Path(getattr(args, option)) / 'report.json'}, " for _, option in DRAWN)
-        + f"{args.limits}, {args.config}, {args.pending}, {args.pins}"
+        + f"{args.limits}, {args.config}, {args.pending}, {args.pins}, {args.states}"
         + (f" and {args.spread}" if data["spread"] is not None else "")
         + ". Edit the generator, not this file.*")
     add("")
@@ -557,7 +678,8 @@ def render(data):
         "mirror load. A native source follower drives the gate of the pfet_g5v0d10v5 pass array, and the "
         "output pole is dominant. A 47 pF MIM feed-forward capacitor across R1 pulls the noise gain towards "
         "unity above about 20 kHz and adds phase lead near crossover. Five binary segments of R2, each "
-        "shorted by an nfet_g5v0d10v5 switch, trim VOUT by about +/-5 %. The macro holds no logic.")
+        "shorted by an nfet_g5v0d10v5 switch, trim VOUT by about +/-5 %. The trim pins drive the switches "
+        "directly, and the macro holds no registers.")
     add("")
     add("A current limiter takes a copy of the pass current from a sense device in the pass array, one "
         "finger at 1/1500 of the array's width, and holds the sense drain at VOUT so that the copy stays "
@@ -565,14 +687,18 @@ def render(data):
         "through a resistor, and pulls the pass gate towards VIN when the copy is the greater. Below that "
         "trip it draws nothing from the pass gate. A native switch that follows VOUT adds a second resistor "
         "to the reference as VOUT rises from about 0.1 to 1.0 V, so the limit folds back as VOUT falls "
-        "into a short. After EN rises the reference climbs with a ramp on a 15 pF MIM capacitor, which "
-        "gives the soft start. EN low empties the ramp, and a loss of VIN empties it too, through a junction "
-        "that needs no supply.")
+        "into a short. After the supervisor's soft-start enable rises the reference climbs with a ramp on a "
+        "15 pF MIM capacitor, which gives the soft start. The enable's fall empties the ramp, and a loss of "
+        "VIN empties it too, through a junction that needs no supply.")
+    add("")
+    add("A supervisor filters EN, holds the macro off below an undervoltage lock-out and until VREF is "
+        "present, and turns the pass device off and switches its well to VOUT when VIN falls below VOUT.")
     add("")
     add("The core ar_core (bias, amplifier, buffer, the divider with its switches and capacitor, and a "
         "40 uA no-load bleeder) and the limiter ar_limit (sense conveyor, reference with its fold-back "
         "switch, soft-start ramp and comparator) are drawn and extracted. The pass array ar_pass, with its "
-        "sense device, is a schematic with estimated gate and drain wiring.")
+        "sense device, is a schematic with estimated gate and drain wiring, and the supervisor ar_guard is "
+        "a schematic.")
     add("")
 
     add("## Pins")
@@ -609,15 +735,15 @@ def render(data):
 
     add("## Enable and shutdown")
     add("")
-    add("With EN high the bias leaves its zero state through the start-up branch, the amplifier and "
-        "buffer currents flow and the buffer's pull-up releases the pass gate, while the limiter's soft "
-        "start sets how fast VOUT rises. With EN low the bias, amplifier and buffer are off, the pass gate "
-        "is pulled to VIN and the soft-start ramp is held empty, so the pass device is off and VOUT falls "
-        "with the load. The divider stays on VOUT.")
+    add("Once the supervisor enables the core, the bias leaves its zero state through the start-up branch, "
+        "the amplifier and buffer currents flow and the buffer's pull-up releases the pass gate, while the "
+        "limiter's soft start sets how fast VOUT rises. With EN low the bias, amplifier and buffer are off, "
+        "the pass gate is pulled to the well and the soft-start ramp is held empty, so the pass device is "
+        "off and VOUT falls with the load. The divider stays on VOUT.")
     add("")
     add(f"The shutdown bench holds EN low and VOUT at 0 V at 3.6 V and 125 C (`{run_command}`, bench "
-        f"shutdown, {data['shutdown_netlist']}). VIN current is the whole macro's, and the leakage is "
-        "the pass device's drain current into VOUT.")
+        f"shutdown, {data['shutdown_netlist']}). VIN current is the whole macro's, the supervisor's "
+        "reverse comparator included, and the leakage is the pass device's drain current into VOUT.")
     add("")
     add("| Corner | VIN current (uA) | Pass leakage (uA) |")
     add("|---|---|---|")
@@ -637,7 +763,8 @@ def render(data):
         "runs from PG through the pass and sense devices and back, not through the output capacitor, and "
         "the short_recovery rows above give VOUT once a short is removed.")
     add("")
-    add("EN low holds the limiter's reference at zero. After EN rises the reference ramps up, so the "
+    add("While the supervisor holds the soft start off (EN low, VIN below the lock-out or VREF absent), "
+        "the limiter's reference is held at zero. Once it is released the reference ramps up, so the "
         "output capacitor charges at the ramped limit instead of through a fully-on pass device. A loss of "
         "VIN empties the ramp without a supply, so when VIN returns the macro starts with the same soft "
         "start as at an enable.")
@@ -658,6 +785,49 @@ def render(data):
     add(f"The macro has no thermal shutdown yet. A sustained short dissipates up to {figure(power)} W in "
         f"the pass device ({where}, bench short). The integrator must keep the junction within its rating "
         "at that dissipation, given the package's thermal resistance and the highest ambient.")
+    add("")
+
+    add("## Supervisor")
+    add("")
+    add("The supervisor ar_guard decides when the macro may run, and the core and the limiter see only its "
+        "outputs. SSE, the soft-start enable, releases the limiter's ramp and is high when EN, after its "
+        "filter, is high, VIN is above the undervoltage lock-out and VREF is present. ENI, with its "
+        "complement ENB, enables the bias, amplifier and buffer, and is SSE with VIN above VOUT as well.")
+    add("")
+    add("EN passes through an RC of the kit's high-resistance poly and a MIM capacitor into a Schmitt "
+        "trigger, so lows and highs of EN shorter than 2 us are ignored and those longer than 20 us always "
+        "act. The lock-out compares a divided VIN with VREF itself, with hysteresis, and its divider is cut "
+        "off while EN is low. VREF counts as present above about 0.6 V, against a coarse reference from the "
+        "supervisor's own bias, which runs on the filtered EN. A macro whose VREF arrives late therefore "
+        "waits with the ramp empty and then starts through the soft start.")
+    add("")
+    add("A common-gate comparator watches VIN against VOUT, and two full-swing switches hold the pass "
+        "array's well, with the wells of the devices on PG, at the higher of the two. When VIN falls more "
+        "than about 8 mV below VOUT, the comparator turns the pass device off through ENI and moves the "
+        "well to VOUT. The charged output then drives no steady current back into VIN, only a short pulse "
+        "while the pass device turns off (reverse current below). SSE stays high, so the ramp keeps its "
+        "charge and the pass device returns as soon as VIN is above VOUT again. The comparator and the "
+        "well switches also run with EN low, and the shutdown current includes them.")
+    add("")
+    add(f"The macro's states follow from its inputs as below ({args.states}). The lock-out's thresholds "
+        "are given with the figures after the table.")
+    add("")
+    out.extend(state_lines(data["states"]))
+    add("")
+    add(f"The figures below were printed by `{run_command}` at every corner and at -40 and 125 C, except the "
+        f"shutdown current, which is taken at each corner's own supply and temperature "
+        f"({data['supervisor_netlist']}). Min and max are taken over all the runs of a figure and Typ over "
+        "those at tt, as in the rows above, and the Row column names the row that holds the figure to its "
+        "limit.")
+    add("")
+    out.extend(supervisor_lines(data["supervisor"]))
+    add("")
+    add("A VIN sag that stays above the lock-out and returns fast is a line step in dropout and not a "
+        "restart. SSE stays high and the ramp full, so the fully-on pass device lets VOUT follow VIN down. "
+        "When VIN comes back, the output takes C dVIN/dt (1 uF at 0.125 V/us is 125 mA) until the loop "
+        "regulates again. That current is bounded by the current limit (row current_limit) and not by the "
+        "soft start. The brownout_inrush row holds only for sags below the lock-out, to 1.0 and 2.0 V, "
+        "where SSE falls and the ramp is emptied, and no bench of this run measures a sag above it.")
     add("")
 
     add("## Output trim")
@@ -748,6 +918,7 @@ def main(argv):
     parser.add_argument("--pending", default="signoff/pending")
     parser.add_argument("--macro", default="ip/armor_rail.spice")
     parser.add_argument("--pins", default="doc/datasheet_pins.toml")
+    parser.add_argument("--states", default="doc/datasheet_states.toml")
     parser.add_argument("--spread", default="build/trim_spread/summary.csv")
     parser.add_argument("--no-spread", action="store_true",
                         help="write the residual spread as not given instead of failing without it")

@@ -290,6 +290,34 @@ def enable_curve(folder):
     return [t - start for t in time], vout, drawn, printed
 
 
+def vin_loss_curve(folder):
+    """(time, VOUT, VIN, current out of the VIN pin, well, start of the fall, printed figures) from vin_loss.dat.
+
+    The file holds t vout t vin t i(vin) t well t pg. ngspice gives i(vin) positive for current into the
+    source's plus terminal, which is current out of the macro's VIN pin, so the macro must draw (a
+    negative value) before the fall, and the printed peak must be the waveform's.
+    """
+    path = Path(folder) / "vin_loss.dat"
+    rows = read_columns(path, ncols=10)
+    if any(row[k] != row[0] for row in rows for k in (2, 4, 6, 8)):
+        raise DataError(f"{path}: the time columns disagree")
+    time, vout, vin = [row[0] for row in rows], [row[1] for row in rows], [row[3] for row in rows]
+    out, well = [row[5] for row in rows], [row[7] for row in rows]
+    printed = {"irev_ma": one_figure(folder, "irev_ma")}
+    start = next((t for t, v in zip(time, vin) if v < 0.999 * vin[0]), None)
+    if start is None or not vin[0] > 0.0:
+        raise DataError(f"{path}: VIN never falls")
+
+    if not out[0] < 0.0:
+        raise DataError(f"{path}: i(vin) is {out[0]:.4g} A before the fall, so the macro does not draw from VIN "
+                        "there; the sign is wrong")
+    peak = max(out) * 1e3
+    if abs(peak - printed["irev_ma"]) > 1e-3 * abs(printed["irev_ma"]) + 1e-3:
+        raise DataError(f"{folder}: vin_loss.dat peaks at {peak:.4g} mA out of the VIN pin, the run printed "
+                        f"{printed['irev_ma']:.4g} mA")
+    return time, vout, vin, out, well, start, printed
+
+
 def noise_curve(folder):
     """Frequency, ngspice's onoise_spectrum, and what that spectrum does with non-finite devices."""
     vectors = read_raw_ascii(str(Path(folder) / "noise.raw"))
@@ -502,6 +530,36 @@ def plot_enable(folder, corner, path):
     save(plt, figure, path, stamp("enable_start", folder, corner, extra), Path(folder) / "enable.dat")
 
 
+def plot_vin_loss(folder, corner, path):
+    time, vout, vin, out, well, start, printed = vin_loss_curve(folder)
+    run = read_deck(folder)
+    if "tfall" not in run["params"]:
+        raise DataError(f"{Path(folder) / 'run.sp'} sets no tfall")
+    tfall = spice_number(run["params"]["tfall"])
+    micro = [t * 1e6 for t in time]
+    at_peak = micro[out.index(max(out))]
+    plt = pyplot()
+    figure, (volt_axis, current_axis) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.8),
+                                                     gridspec_kw={"height_ratios": [3, 2]})
+    figure.subplots_adjust(left=0.12, right=0.97, top=0.92, bottom=0.2, hspace=0.08)
+    volt_axis.plot(micro, vin, color="0.5", label="VIN")
+    volt_axis.plot(micro, vout, color="C0", label="VOUT")
+    volt_axis.plot(micro, well, color="C2", linestyle="--", label="pass well")
+    volt_axis.set_ylabel("voltage (V)")
+    volt_axis.legend(loc="center right")
+    volt_axis.set_title(f"VIN falls from {vin[0]:g} to 0 V in {tfall * 1e6:g} us at {run['temp']:g} C, "
+                        "1 uF and 1 mA, EN tied to VIN")
+    current_axis.plot(micro, [i * 1e3 for i in out], color="C3")
+    current_axis.plot([at_peak], [printed["irev_ma"]], "o", color="C3", markersize=4)
+    current_axis.annotate(f"peak {printed['irev_ma']:.2f} mA out of the VIN pin", (at_peak, printed["irev_ma"]),
+                          textcoords="offset points", xytext=(8, -4), va="top")
+    current_axis.set_ylabel("VIN pin current out (mA)")
+    current_axis.set_xlabel("time (us)")
+    current_axis.set_xlim((start - 2e-6) * 1e6, min(time[-1], start + tfall + 18e-6) * 1e6)
+    extra = f"temp={run['temp']:g} tfall={tfall:g}"
+    save(plt, figure, path, stamp("vin_loss", folder, corner, extra), Path(folder) / "vin_loss.dat")
+
+
 def main(argv):
     parser = argparse.ArgumentParser(prog="plots.py")
     parser.add_argument("--runs", default="build/signoff", help="where signoff sim leaves its folders")
@@ -522,6 +580,8 @@ def main(argv):
             ("foldback", plot_foldback, find_run(args.runs, corners, "foldback", args.corner)),
             ("enable", plot_enable, find_run(args.runs, corners, "enable_start", args.corner, temp=125,
                                              iload=1e-3)),
+            ("vin_loss", plot_vin_loss, find_run(args.runs, corners, "vin_loss", args.corner, temp=125,
+                                                 tfall=1e-6)),
         ]
         for name, plot, runs in figures:
             plot(runs, args.corner, out / f"{name}.png")

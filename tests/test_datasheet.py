@@ -5,23 +5,25 @@ import shutil
 import pytest
 
 from conftest import CASES, ROOT
-from datasheet import (DataError, bench_netlist, changed_inputs, corner_spans, limit_words, logic_benches, main,
-                       netlist_note, pending_reason, printed_figures, read_pending, read_pins, read_spread,
-                       read_table, read_values, row_status, run_cells, subckt_ports, summarize, typical_words)
+from datasheet import (OWN, SUPERVISOR, DataError, bench_netlist, changed_inputs, corner_conditions, corner_spans,
+                       limit_words, logic_benches, main, netlist_note, pending_reason, printed_figures, read_limits,
+                       read_pending, read_pins, read_spread, read_states, read_table, read_values, row_status,
+                       run_cells, subckt_ports, summarize, supervisor_figures, typical_words)
 
 RUN = CASES / "datasheet_run" / "armor_rail"
 CORE_RUN = CASES / "datasheet_run" / "ar_core"
 LIMIT_RUN = CASES / "datasheet_run" / "ar_limit"
 CORNERS = {"tt": "tt", "slow": "ss", "fast": "ff"}
 PICTURES = ["ar_core_layout.png", "ar_limit_layout.png", "noise_density.png", "psrr.png", "loop_gain.png",
-            "load_step.png", "foldback.png", "enable.png"]
+            "load_step.png", "foldback.png", "enable.png", "vin_loss.png"]
+OWN_CONDITIONS = {"tt": (3.3, 27.0), "slow": (2.75, -40.0), "fast": (3.6, 125.0)}
 
 
 # SIGNOFF TABLE
 
 def test_table_known_answer():
     table = read_table(RUN / "spec" / "table.md")
-    assert len(table) == 5
+    assert len(table) == 17
     row = table["VOUT after power-up, mid code"]
     assert (row["Worst"], row["Least"], row["Greatest"]) == (2.47, 2.47, 2.53)
     assert row["Where"] == "slow" and row["Status"] == "met on the schematic"
@@ -53,6 +55,11 @@ def test_values_known_answer():
     (read_pins, "datasheet_pins_twice.toml", "one pin twice"),
     (read_pins, "datasheet_pins_missing.toml", "cannot read"),
     (read_pins, "datasheet_values_garbled.csv", "cannot read"),
+    (read_states, "datasheet_states_garbled.toml", "state 2 needs en, vin, vref, reverse, pass, well, ramp"),
+    (read_states, "datasheet_states_twice.toml", "the same inputs twice"),
+    (read_states, "datasheet_states_extra.toml", r"\[\[state\]\] tables and nothing else"),
+    (read_states, "datasheet_states_cut.toml", "cannot read"),
+    (read_states, "datasheet_states_missing.toml", "cannot read"),
 ])
 def test_bad_input_fails(reader, name, message):
     with pytest.raises(DataError, match=message):
@@ -168,6 +175,21 @@ def test_pin_file_names_the_macro_ports():
     assert [pin[0] for pin in pins] == subckt_ports(ROOT / "ip" / "armor_rail.spice", "armor_rail")
 
 
+# STATES
+
+def test_states_known_answer():
+    states = read_states(CASES / "datasheet_states.toml")
+    assert states == [("high", "above", "present", "above", "case regulating", "VIN", "case runs, then full"),
+                      ("low", "any", "any", "above", "case off", "VIN", "case empty")]
+
+
+def test_state_file_of_the_macro():
+    states = read_states(ROOT / "doc" / "datasheet_states.toml")
+    assert states[0][4] == "regulating" and states[0][5] == "VIN"
+    reverse = [state for state in states if state[3].startswith("below")]
+    assert len(reverse) == 1 and reverse[0][5] == "VOUT" and reverse[0][6].startswith("kept")
+
+
 # PROTECTION FIGURES
 
 def test_printed_figures_by_parameters():
@@ -203,6 +225,101 @@ def test_corner_spans_either_order():
         assert corner_spans(entries) == {"tt": (96.5, 182.5), "fast": (201.0, 236.0)}
 
 
+# SUPERVISOR FIGURES
+
+def test_corner_conditions():
+    assert corner_conditions(CASES / "datasheet_limits.toml") == OWN_CONDITIONS
+    with pytest.raises(DataError, match="cannot read the corners"):
+        corner_conditions(CASES / "datasheet_pins.toml")
+
+
+def test_shutdown_runs_by_supply_and_temperature():
+    hot = printed_figures(RUN, CORNERS, "shutdown", "ishdn_ua", temp=125, vdd=3.6)
+    assert hot == [("tt", "tt, 3.6 V, 125 C", [0.0039]), ("slow", "slow, 3.6 V, 125 C", [0.0031]),
+                   ("fast", "fast, 3.6 V, 125 C", [0.0053])]
+    own = printed_figures(RUN, CORNERS, "shutdown", "ishdn_ua", own=OWN_CONDITIONS)
+    assert own == [("tt", "tt, 3.3 V, 27 C", [0.0021]), ("slow", "slow, 2.75 V, -40 C", [0.0009]),
+                   ("fast", "fast, 3.6 V, 125 C", [0.0053])]
+
+
+def test_same_deck_printing_otherwise_fails(tmp_path):
+    run = tmp_path / "run"
+    shutil.copytree(RUN, run)
+    edit_log(run / "spec" / "shutdown" / "fast" / "run.log", "ishdn_ua = 0.0053", "ishdn_ua = 0.0106")
+    with pytest.raises(DataError, match="ran the same deck and printed different ishdn_ua"):
+        printed_figures(run, CORNERS, "shutdown", "ishdn_ua", temp=125, vdd=3.6)
+
+
+def supervisor(run=RUN):
+    rows = read_limits(CASES / "datasheet_config.toml")
+    values = read_values(run / "spec" / "values.csv")
+    return {heading: (row, unit, summary) for heading, _, row, unit, summary in
+            supervisor_figures(run, CORNERS, OWN_CONDITIONS, rows, values)}
+
+
+def spans(summary):
+    return summary["min"], summary["typical"], summary["max"]
+
+
+def test_supervisor_known_answer():
+    figures = supervisor()
+    assert len(figures) == len(SUPERVISOR)
+    assert figures["Reverse current, 1 us fall"][:2] == ("reverse_current", "mA")
+    assert spans(figures["Reverse current, 1 us fall"][2]) == (1.62, [2.41], 3.15)
+    assert spans(figures["Reverse current, 10 us fall"][2]) == (0.71, [0.93], 1.07)
+    assert spans(figures["Lock-out, VIN rising"][2]) == (2.478, [2.501, 2.489], 2.512)
+    assert spans(figures["Lock-out hysteresis"][2]) == (146, [149, 146], 151)
+    assert spans(figures["EN filter, falling edge"][2]) == (4.4, [5.9], 8.6)
+    assert spans(figures["EN filter, rising edge"][2]) == (4.7, [6.3], 8.1)
+    assert spans(figures["Reverse leakage"][2]) == (6.3e-05, [0.0011], 0.0032)
+    assert spans(figures["VIN left open"][2]) == (6.2e-05, [0.0021], 0.0031)
+    assert spans(figures["Inrush after a brown-out to 1.0 V"][2]) == (39.5, [48.2], 61.3)
+    assert spans(figures["Inrush after a brown-out to 2.0 V"][2]) == (39.1, [47.9], 60.8)
+    assert spans(figures["Inrush after a late VREF"][2]) == (41.0, [50.3], 65.9)
+    assert spans(figures["Shutdown current"][2]) == (0.0009, [0.0021], 0.0053)
+    assert [params for _, _, row, params in SUPERVISOR if row == "shutdown_current"] == [OWN]
+
+
+def swap_figures(run, first, second, name):
+    logs = [run / "spec" / folder / "run.log" for folder in (first, second)]
+    texts = [log.read_text() for log in logs]
+    lines = [next(line for line in text.splitlines() if line.startswith(f"{name} = ")) for text in texts]
+    logs[0].write_text(texts[0].replace(lines[0], lines[1]))
+    logs[1].write_text(texts[1].replace(lines[1], lines[0]))
+
+
+def test_supervisor_either_order(tmp_path):
+    run = tmp_path / "run"
+    shutil.copytree(RUN, run)
+    swap_figures(run, "vin_loss/slow_temp_-40_tfall_1e-06", "vin_loss/fast_temp_125_tfall_1e-06", "irev_ma")
+    swap_figures(run, "en_glitch/tt_temp_125", "en_glitch/slow_temp_-40", "filter_fall_us")
+    figures = supervisor(run)
+    assert spans(figures["Reverse current, 1 us fall"][2]) == (1.62, [2.41], 3.15)
+    assert spans(figures["EN filter, falling edge"][2]) == (4.4, [8.6], 8.6)
+
+
+@pytest.mark.parametrize("folder, old, new, message", [
+    ("vin_loss/fast_temp_125_tfall_1e-06", "irev_ma = 3.15", "irev_ma = 6.3", "row reverse_current"),
+    ("vin_loss/fast_temp_125_tfall_1e-06", "irev_ma = 3.15", "irev_ma = nan", "expected 1 finite 'irev_ma"),
+    ("shutdown/tt", "ishdn_ua = 0.0021", "ishdn_ua = 0.0039", "row shutdown_current"),
+    ("vref_late/slow_temp_-40", "inrush_ma = 41.0\n", "", "expected 1 finite 'inrush_ma"),
+    ("uvlo/tt_temp_125", "uvlo_falling_v = 2.343", "uvlo_falling_v = 2.3.43", "garbled"),
+])
+def test_supervisor_disagreeing_or_garbled_fails(tmp_path, folder, old, new, message):
+    run = tmp_path / "run"
+    shutil.copytree(RUN, run)
+    edit_log(run / "spec" / folder / "run.log", old, new)
+    with pytest.raises(DataError, match=message):
+        supervisor(run)
+
+
+def test_supervisor_without_its_rows_fails():
+    rows = [row for row in read_limits(CASES / "datasheet_config.toml") if row["name"] != "vref_late"]
+    values = read_values(RUN / "spec" / "values.csv")
+    with pytest.raises(DataError, match="no configuration names the row vref_late"):
+        supervisor_figures(RUN, CORNERS, OWN_CONDITIONS, rows, values)
+
+
 # NETLISTS
 
 def test_netlist_note_follows_the_cells():
@@ -224,7 +341,7 @@ def arguments(tmp_path, **changes):
         "--run": RUN, "--core-run": CORE_RUN, "--limit-run": LIMIT_RUN, "--limits": CASES / "datasheet_limits.toml",
         "--config": CASES / "datasheet_config.toml", "--pending": CASES / "datasheet_pending",
         "--macro": CASES / "datasheet_macro.spice", "--pins": CASES / "datasheet_pins.toml",
-        "--spread": CASES / "datasheet_summary.csv",
+        "--states": CASES / "datasheet_states.toml", "--spread": CASES / "datasheet_summary.csv",
         "--doc": tmp_path, "--out": tmp_path / "datasheet.md",
     }
     options.update(changes)
@@ -264,7 +381,10 @@ def test_datasheet_known_answer(tmp_path):
     assert "\nCase paragraph on the pins, over two lines.\n" in pins
     assert pins.index("| VIN | supply | 3.3 V | Case supply |") < pins.index(
         "| TRIM4 | input | VIN or GND | Case pin TRIM4 |")
-    assert "| tt, 3.6 V, 125 C | 0.0039 | 0.0014 |" in text
+    shutdown = text[text.index("## Enable and shutdown"):text.index("## Protection")]
+    assert [line for line in shutdown.splitlines() if line.startswith("| ") and "C |" in line] == [
+        "| tt, 3.6 V, 125 C | 0.0039 | 0.0014 |", "| slow, 3.6 V, 125 C | 0.0031 | 0.00098 |",
+        "| fast, 3.6 V, 125 C | 0.0053 | 0.0022 |"]
     assert "| slow | 500 | -0.3 | 2.4 | -7.9 |" in text
     assert "An extracted ar_core or ar_limit is Magic's extraction" in text
 
@@ -281,12 +401,26 @@ def test_datasheet_known_answer(tmp_path):
     assert "no thermal shutdown yet" in protection
     assert "up to 0.497 W in the pass device (fast, 3.6 V, 125 C, bench short)" in protection
 
+    section = text[text.index("## Supervisor"):text.index("## Output trim")]
+    assert "| EN | VIN | VREF | VIN against VOUT | Pass device | Pass well | Soft-start ramp |" in section
+    assert "| high | above | present | above | case regulating | VIN | case runs, then full |" in section
+    assert row_line(section, "Reverse current, 1 us fall")[2:] == ["1.62", "2.41", "3.15", "mA", "reverse_current"]
+    assert row_line(section, "Lock-out, VIN rising")[2:] == ["2.478", "2.489 to 2.501", "2.512", "V", "uvlo_rising"]
+    assert row_line(section, "Shutdown current")[2:] == ["0.0009", "0.0021", "0.0053", "uA", "shutdown_current"]
+    assert "benches uvlo, en_glitch, vin_loss, reverse_dc, brownout, vref_late and shutdown, extracted ar_core " \
+           "and ar_limit, schematic ar_guard and ar_pass" in " ".join(section.split())
+    flat = " ".join(section.split())
+    assert "(1 uF at 0.125 V/us is 125 mA)" in flat and "bounded by the current limit (row current_limit)" in flat
+    assert row_line(text, "reverse_current")[3:6] == ["0.71", "0.93 to 2.41", "3.15"]
+    assert row_line(text, "shutdown_current")[3:6] == ["0.0009", "0.0021", "0.0053"]
+
     layout = text[text.index("## Layout"):text.index("## Curves")]
     assert "The drawn ar_core measures 98,035 um2" in layout
     assert "The drawn ar_limit measures 13,844 um2 (0.0138 mm2)" in layout
     assert "![drawn ar_core](ar_core_layout.png) ![drawn ar_limit](ar_limit_layout.png)" in layout
     assert "![VOUT against load current through the current limit and fold-back](foldback.png)" in text
     assert "bench enable_start.*" in text
+    assert "](vin_loss.png)" in text and "bench vin_loss.*" in text
 
 
 def test_datasheet_without_spread_fails(tmp_path):
@@ -308,6 +442,8 @@ def test_datasheet_says_spread_is_missing(tmp_path):
     ("--pins", "datasheet_pins_missing.toml"),
     ("--pending", "datasheet_pending_garbled"),
     ("--spread", "datasheet_summary_garbled.csv"),
+    ("--states", "datasheet_states_garbled.toml"),
+    ("--states", "datasheet_states_missing.toml"),
 ])
 def test_datasheet_bad_input_fails(tmp_path, flag, name):
     assert main(arguments(tmp_path, **{flag: CASES / name})) == 1
@@ -320,7 +456,7 @@ def test_datasheet_garbled_values_fails(tmp_path):
     assert main(arguments(tmp_path, **{"--run": run})) == 1
 
 
-@pytest.mark.parametrize("picture", ["psrr.png", "enable.png", "ar_limit_layout.png"])
+@pytest.mark.parametrize("picture", ["psrr.png", "enable.png", "vin_loss.png", "ar_limit_layout.png"])
 def test_datasheet_missing_picture_fails(tmp_path, picture):
     argv = arguments(tmp_path)
     (tmp_path / picture).unlink()

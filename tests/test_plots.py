@@ -5,14 +5,16 @@ import pytest
 
 from conftest import CASES
 from plots import (DataError, corner_of_folder, enable_curve, find_run, foldback_curve, netlist_words, one_figure,
-                   plot_enable, plot_foldback, psrr_curve, pwl_load, read_corners, read_deck, read_netlists,
-                   require_extracted_core, spectrum_treatment, spice_number, stamp, step_curve)
+                   plot_enable, plot_foldback, plot_vin_loss, psrr_curve, pwl_load, read_corners, read_deck,
+                   read_netlists, require_extracted_core, spectrum_treatment, spice_number, stamp, step_curve,
+                   vin_loss_curve)
 from noise_sum import split_devices
 
 SIM = CASES / "datasheet_sim"
 CORNERS = {"tt": "tt", "slow": "ss", "fast": "ff"}
 FOLDBACK = SIM / "armor_rail.sim.foldback/spec/foldback/tt"
 ENABLE = SIM / "armor_rail.sim.enable_start/spec/enable_start/tt_temp_125"
+VIN_LOSS = SIM / "armor_rail.sim.vin_loss/spec/vin_loss/tt_temp_125_tfall_1e-06"
 
 
 # SPICE NUMBERS AND DECKS
@@ -243,6 +245,74 @@ def test_new_curves_are_drawn(tmp_path):
     assert stamp("enable_start", ENABLE, "tt", "temp=125 iload=0.001").startswith(
         "signoff sim signoff/armor_rail.toml enable_start --corner tt --at temp=125 --at iload=0.001\n"
         "tt: tt, 3.3 V, 125 C; extracted ar_core and ar_limit, schematic ar_pass;")
+
+
+def test_vin_loss_run_by_temperature_and_fall():
+    assert find_run(SIM, CORNERS, "vin_loss", "tt", temp=125, tfall=1e-6) == VIN_LOSS
+    assert find_run(SIM, CORNERS, "vin_loss", "tt", temp=-40, tfall=1e-6).name == "tt_temp_-40_tfall_1e-06"
+    assert find_run(SIM, CORNERS, "vin_loss", "tt", temp=125, tfall=1e-5).name == "tt_temp_125_tfall_1e-05"
+    with pytest.raises(DataError, match="2 runs of bench vin_loss at tt, tfall=1e-06"):
+        find_run(SIM, CORNERS, "vin_loss", "tt", tfall=1e-6)
+
+
+def test_vin_loss_known_answer():
+    time, vout, vin, out, well, start, printed = vin_loss_curve(VIN_LOSS)
+    assert len(time) == len(vout) == len(vin) == len(out) == len(well) == 8
+    assert start == pytest.approx(50.2e-6)
+    assert out[0] == pytest.approx(-1.2e-3)
+    assert max(out) == pytest.approx(3.2e-3) and time[out.index(max(out))] == pytest.approx(50.28e-6)
+    assert min(well) == pytest.approx(2.15) and well[0] == pytest.approx(3.298)
+    assert vout[-1] == pytest.approx(2.45) and vin[-1] == 0.0
+    assert printed == {"irev_ma": 3.2}
+
+
+def test_vin_loss_current_of_the_wrong_sign_fails(tmp_path):
+    run = copy_run(VIN_LOSS, tmp_path)
+    rewrite_columns(run / "vin_loss.dat", lambda row: row[:5] + [-row[5]] + row[6:])
+    with pytest.raises(DataError, match="sign is wrong"):
+        vin_loss_curve(run)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("irev_ma = 3.2", "irev_ma = 6.4", "peaks at 3.2 mA"),
+    ("irev_ma = 3.2", "irev_ma = 1.6", "peaks at 3.2 mA"),
+    ("irev_ma = 3.2\n", "", "irev_ma"),
+    ("irev_ma = 3.2", "irev_ma = 3..2", "garbled"),
+])
+def test_vin_loss_disagreeing_or_garbled_fails(tmp_path, old, new, message):
+    run = copy_run(VIN_LOSS, tmp_path)
+    text = (run / "run.log").read_text()
+    assert old in text
+    (run / "run.log").write_text(text.replace(old, new))
+    with pytest.raises(DataError, match=message):
+        vin_loss_curve(run)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda row: row[:9], "9 columns, expected 10"),
+    (lambda row: row[:6] + [row[6] + 1e-6] + row[7:], "time columns disagree"),
+    (lambda row: row[:3] + [3.3] + row[4:], "VIN never falls"),
+])
+def test_vin_loss_garbled_data_fails(tmp_path, change, message):
+    run = copy_run(VIN_LOSS, tmp_path)
+    rewrite_columns(run / "vin_loss.dat", change)
+    with pytest.raises(DataError, match=message):
+        vin_loss_curve(run)
+    (run / "vin_loss.dat").unlink()
+    with pytest.raises(DataError, match="cannot read"):
+        vin_loss_curve(run)
+
+
+def test_vin_loss_curve_is_drawn(tmp_path):
+    plot_vin_loss(VIN_LOSS, "tt", tmp_path / "vin_loss.png")
+    assert (tmp_path / "vin_loss.png").stat().st_size > 1000
+    assert stamp("vin_loss", VIN_LOSS, "tt", "temp=125 tfall=1e-06").startswith(
+        "signoff sim signoff/armor_rail.toml vin_loss --corner tt --at temp=125 --at tfall=1e-06\n"
+        "tt: tt, 3.3 V, 125 C; extracted ar_core and ar_limit, schematic ar_guard and ar_pass;")
+    run = copy_run(VIN_LOSS, tmp_path / "no_fall")
+    (run / "run.sp").write_text("* run at tt, 3.3 V, 125 C\n.param vdd=3.3\n")
+    with pytest.raises(DataError, match="sets no tfall"):
+        plot_vin_loss(run, "tt", tmp_path / "no_fall.png")
 
 
 # PRINTED FIGURES

@@ -1,0 +1,3 @@
+* run at ff, 3.6 V, 125 C, res low, cap low
+.param vdd=3.6
+.param esr=10m

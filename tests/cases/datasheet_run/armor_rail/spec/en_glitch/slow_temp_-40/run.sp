@@ -1,0 +1,3 @@
+* run at ss, 2.75 V, -40 C, res high, cap high
+.param vdd=2.75
+.param esr=10m

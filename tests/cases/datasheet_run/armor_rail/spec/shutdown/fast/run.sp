@@ -1,0 +1,2 @@
+* run at ff, 3.6 V, 125 C, res low, cap low
+.param vdd=3.6

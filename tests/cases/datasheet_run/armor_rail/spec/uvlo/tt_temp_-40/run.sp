@@ -1,0 +1,3 @@
+* run at tt, 3.3 V, -40 C
+.param vdd=3.3
+.param esr=10m

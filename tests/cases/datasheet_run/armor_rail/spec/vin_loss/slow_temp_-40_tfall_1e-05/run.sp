@@ -1,0 +1,5 @@
+* run at ss, 2.75 V, -40 C, res high, cap high
+.param vdd=2.75
+.param tfall=1e-05
+.param esr=10m tfall=1u
+.param tfall=1e-05

@@ -1,0 +1,5 @@
+* run at tt, 3.3 V, 125 C
+.param vdd=3.3
+.param vref_final=0.4
+.param esr=10m vref_final=0.8
+.param vref_final=0.4

@@ -1,0 +1,8 @@
+[[state]]
+en = "high"
+vin = "above"
+vref = "present"
+reverse = "above"
+pass = "case regulating"
+well = "VIN"
+ramp = """c
