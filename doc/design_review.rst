@@ -200,8 +200,13 @@ These are its findings.
      - VIN lost under a charged output sends 0.61 A out of the VIN pin through the pass and its
        drain-well diode (the review's VIN-loss deck on the extracted core, tt, 1 us fall).
      - supply loss dumps charge into VIN
-     - Switched pass well and a VIN-against-VOUT comparator, with the pass array drawn.
-     - not built yet; it comes with the drawn pass array.
+     - The supervisor, ar_guard, switches the pass well to the higher of VIN and VOUT and turns the
+       pass off once VIN is about 8 mV below VOUT; its reverse comparator runs from the well with EN
+       low too. The peak current out of VIN went from 577 to 722 mA (1 us fall) and 171 to 231 mA
+       (10 us fall) to at most 4.0 and 1.4 mA (vin_loss bench, every corner, -40 and 125 C, before
+       and after the supervisor).
+     - Built. Own rows reverse_current (1 and 10 us falls, at most 10 mA), reverse_leakage and
+       reverse_open_vin (VIN held at 0 V or open, VOUT held at 2.55 V) at every corner, -40 and 125 C.
    * - M3
      - The tester passed dies that the specification fails: its verify window was the whole +/-15 mV
        at 27 C, an end code raised no error, and a far code was read unsettled.
@@ -233,13 +238,16 @@ One reviewer worked cases through the protection and reverse-blocking plan by ha
      - reverse current 15 to 30 times the target
      - A comparator supplied from the well pulls PG to the well and EAO to GND and opens a series
        device in the follower's drain.
-     - not built yet; it comes with the drawn pass array.
+     - Built: ENI, which the reverse comparator takes low, drives the PG pull-up from WELL, and ENB
+       holds EAO at GND and turns off the series PMOS in the follower's drain. Own row
+       reverse_current.
    * - B2
      - A cross-coupled well switch floats the well 0.1 to 0.3 V below VIN in every regulating state,
        and a line step then costs dropout.
      - dropout lost in a transient
      - Both well switches driven with full swing by the comparator.
-     - not built yet; it comes with the drawn pass array.
+     - Built. Own rows well_tracking (the well within 2.3 mV of VIN, limit 50 mV) and
+       well_tracking_vout (VOUT at least 2.4777 V 50 us after the step) at every corner, -40 and 125 C.
    * - B3
      - A ramp reset powered from VIN has no gate drive once VIN is lost, so a restart after a supply
        loss would charge 1 uF at the full limit.
@@ -262,8 +270,7 @@ Review of the current limiter
 -----------------------------
 
 Two reviewers read the landed limiter, its benches and the tester, and ran their own decks through
-``signoff sim``. Of their findings, P1 to P3 concern the supervisor and the limit loop and are entered
-here as they are built.
+``signoff sim`` on the extracted core and limiter.
 
 .. list-table::
    :header-rows: 1
@@ -274,6 +281,32 @@ here as they are built.
      - severity
      - fix
      - test or run
+   * - P1
+     - EN low for 1 us under a 50 ohm load empties the soft-start ramp, and VOUT falls to 0.03 V at
+       slow, -40 C and stays under 2.45 V for 310 us.
+     - a glitch on a control line browns out the sensor supply
+     - The supervisor filters EN (about 6 us of RC into a Schmitt trigger) before anything uses it.
+       The 1 us glitch now leaves VOUT at 2.480 V or more, and the filter reads 4.5 to 8.6 us on both
+       edges (en_glitch bench, every corner, -40 and 125 C).
+     - Built. Own rows en_glitch (at least 2.45 V), en_filter_fall and en_filter_rise (2 to 20 us).
+   * - P2
+     - A VIN sag to 1.0 to 2.0 V for 1 ms leaves the bias running and the ramp charged, so the output
+       is recharged at the full limit, up to 149 mA.
+     - inrush rows exceeded on every deep sag
+     - Lock-out against VREF in the supervisor: SSE falls below it and resets the ramp. It reads
+       2.489 to 2.496 V rising and 2.345 to 2.350 V falling (uvlo bench), and the recharge after a
+       sag to 1.0 or 2.0 V is 51.7 mA at most (brownout bench).
+     - Built. Own rows uvlo_rising, uvlo_falling, uvlo_hysteresis, band_chatter and brownout_inrush
+       at every corner, -40 and 125 C.
+   * - P3
+     - limit_ripple reads VOUT, which a 4 MHz oscillation of the limit loop moves by under 8 mV; with
+       1 nF planted on ISNS the margin fell to 8.5 deg and the row still passed.
+     - the limit loop's stability was not shown
+     - limit_loop bench: Tian probe between the limiter's PG output and the pass gate, limiting into
+       1 and 15 ohm. The short bench also reads the VIN current, with steps under 27 ns over its window.
+       With 1 nF on ISNS (tt, not kept) the new bench read 8.57 deg at 0.66 MHz.
+     - Built. Own rows limit_phase_margin (at least 45 deg, both loads and ESR ends) and
+       limit_current_ripple (at most 5 mA).
    * - P4
      - The tester's verify window allowed +4.7 mV of drift over supply and temperature, but the trim
        bench read up to +5.47 mV at fast, 125 C, so a die read at the window's top (+7.0 mV) could end
@@ -286,3 +319,50 @@ here as they are built.
        tests/test_trim_tester.py fails unless DRIFT_DOWN and DRIFT_UP in tester/trim_tester.sv equal
        them; tests/test_trim_cosim.py rejects a die read at +6.9 mV and tries both window edges with
        the solved code and with the neighbour kept.
+
+Review of the supervisor plan
+-----------------------------
+
+One reviewer, with the specification, the plan and the landed netlists, worked cases through the
+supervisor's plan by hand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - G1
+     - With VIN at 0 V and VOUT held at 2.55 V, the limiter's XMXD sources from the switched well into
+       trip, which XMRO's drain junction clamps in the VIN well: 20 to 40 uA from the output into VIN.
+     - reverse leakage 20 to 40 times the target
+     - XMXD sources from VIN (its body stays on WELL); no device that conducts from WELL reaches a
+       node with a junction in a VIN well.
+     - Built. Own row reverse_leakage on the whole macro with the limiter in: at most 0.0032 uA, and
+       VIN left open through 1 Mohm rises to at most 3.2 mV (reverse_dc bench).
+   * - G2
+     - With VREF late, a lock-out against VREF never holds and the ramp completes with nothing to
+       charge; at VREF = 0.4 V the threshold falls to about 1.15 V.
+     - full-limit inrush when VREF arrives
+     - SSE also waits for VREF above a coarse reference of about 0.6 V (a diode's VGS less a native's,
+       0.56 to 0.62 V over the corners), which the supervisor's own bias makes on the filtered EN.
+     - Built. Own rows vref_late (VREF stepped 0 to 0.8 V 2 ms after VIN and EN, at most 66 mA) and
+       vref_absent (VREF held at 0 or 0.4 V, SSE never above 0.5 V).
+   * - G3
+     - A row on VOUT's peak to peak in the band between the lock-out and 2.75 V fails a correct
+       macro, whose VOUT tracks VIN down.
+     - a row that cannot tell chatter from tracking
+     - The row measures the largest rise of VOUT while VIN falls through the band.
+     - Built. Own row band_chatter (uvlo bench, scripts/band_chatter.py, at most 20 mV); it reads 0 mV
+       at every corner.
+   * - G4
+     - A sag that stays above the lock-out and returns fast is a line step in dropout, and the output
+       takes C dVIN/dt, up to the current limit.
+     - brownout_inrush holds only below the lock-out
+     - The datasheet states it and names the current_limit row; brownout_inrush holds sags to 1.0
+       and 2.0 V, both below the lock-out.
+     - brownout_inrush at 1.0 and 2.0 V; the datasheet's supervisor section.
+
