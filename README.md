@@ -7,7 +7,9 @@ transistor level as hand-written SPICE and signed off in ngspice. It runs from V
 capacitor with 10 mohm to 0.3 ohm of ESR. A 47 pF feed-forward capacitor across the upper divider resistor
 pulls the noise gain towards unity above about 20 kHz and adds phase lead near crossover. A current limit
 with fold-back protects the pass device against a shorted pin, and the same limit ramps up after EN rises
-as the soft start.
+as the soft start. A supervisor filters EN, holds the macro off below an undervoltage lock-out against
+VREF or while VREF is absent, and turns the pass off and switches its well to VOUT when VIN falls below
+VOUT, so a charged output does not discharge into the supply.
 
 ## Block diagram
 
@@ -19,18 +21,24 @@ as the soft start.
    │ beta     ├──►│ native    ├──►│ native    ├───►│ pfet_g5v0   │◄───┤ pulls PG up  │
    │ multiplier IBB pair, PMOS│   │ follower, │    │ d10v5, 7.5mm│ISNS│ above the    │
    │ start-up ├───┼───────────┼──►│ 50 uA sink│    │ + 5 um sense├───►│ limit; fold- │
-   │          │IBL│           │   │           │    │ finger      │    │ back, soft   │
-   │          ├───┼───────────┼───┼───────────┼────┼─────────────┼───►│ start ramp   │
-   └────┬─────┘   └──┬─────┬──┘   └───────────┘    └──────┬──────┘    └──────┬───────┘
-        EN          REF    FBA ◄── FB ──┐                 │ VOUT      VOUTS  │
+   │          │IBL│           │   │ PG pull-up│    │ finger, body│    │ back, soft   │
+   │          ├───┼───────────┼───┼─ from WELL┼────┼─ on WELL ───┼───►│ start ramp   │
+   └────┬─────┘   └──┬─────┬──┘   └─────┬─────┘    └──────┬──────┘    └──────┬───────┘
+       ENI        REF    FBA ◄── FB ──┐  ENI, ENB         │ VOUT      VOUTS  │ SSE
                      │               ┌──┴─────────────────┴──────────────────┴──┐
-   VREF 0.8 V ─10k───┘               │ ar_divider: R1 ║ Cff 47 pF               ├──► VOUT pin:
-                                     │ R2 = fixed + 16/8/4/2/1 segments         │    1 uF + ESR,
-                                     └────────────────┬────────────────────────┘    0.1 to 50 mA
-                                                     GND         ▲ TRIM[4:0]
+   VREF 0.8 V ─10k───┤               │ ar_divider: R1 ║ Cff 47 pF               ├──► VOUT pin:
+                     │               │ R2 = fixed + 16/8/4/2/1 segments         │    1 uF + ESR,
+                     │               └────────────────┬────────────────────────┘    0.1 to 50 mA
+                     │                               GND         ▲ TRIM[4:0]
+   EN ──────────┐    │
+          ┌─────┴────┴──────────────────────────────────────────────┐
+          │ ar_guard: EN filter, lock-out against VREF, VREF present, ├──► SSE, ENI, ENB
+          │ reverse comparator VIN against VOUTS, well switches      ├──► WELL (pass body)
+          └──────────────────────────────────────────────────────────┘
    ar_core = ar_bias + ar_amp + ar_buffer + ar_divider + 40 uA bleeder (drawn, layout/ar_core.py)
    ar_limit = sense conveyor + reference with fold-back + soft-start ramp (drawn, layout/ar_limit.py)
-   armor_rail = ar_core + ar_limit + ar_pass, FB tied to FBA, VOUTS to VOUT at the pin, WELL to VIN
+   ar_guard = the supervisor (schematic)
+   armor_rail = ar_guard + ar_core + ar_limit + ar_pass, FB tied to FBA, VOUTS to VOUT at the pin
 ```
 
 The follower does not invert and the pass device does, so the amplifier does not: FB drives the pair
@@ -48,15 +56,35 @@ above the follower, so after EN rises the whole reference rises linearly with a 
 limit becomes the soft start. EN low, or VIN returning before the bias runs, empties the ramp. Below its
 trip the limiter draws nothing from PG, and no row of the specification sees it.
 
+The supervisor, ar_guard, gives every other block its enables. Its bias runs on EN after an RC filter
+and a Schmitt trigger, so EN lows and highs shorter than 2 us are ignored and longer ones act within
+about 9 us. SSE releases the soft start once the filtered EN is high, VIN is above the lock-out (VIN
+divided against VREF, about 2.49 V rising and 2.35 V falling) and VREF is above a coarse reference of
+about 0.6 V. ENI, which enables the core, is SSE with VIN above VOUT. A common-gate comparator from
+the well, which also runs with EN low at a few hundred nA, takes ENI low once VIN is about 8 mV below
+VOUT and moves the pass well from VIN to VOUT with full-swing switches. The pass gate is then pulled to
+the well, EAO is held at GND and a series PMOS opens the follower's drain, while the soft start keeps
+its charge.
+
+| EN | VIN | VREF | VIN against VOUT | pass | pass well | soft-start ramp |
+|---|---|---|---|---|---|---|
+| high | above the lock-out | present | above | regulating | VIN | running, then full |
+| low for over 20 us | any | any | above | off, gate at the well | VIN | reset |
+| high | below the lock-out | any | above | off | VIN | reset |
+| high | above the lock-out | under about 0.6 V | above | off | VIN | reset |
+| high | any | any | more than about 8 mV below | off | VOUT | kept |
+| low or high for under 2 us | as before | as before | as before | unchanged | unchanged | unchanged |
+
 | block | ports |
 |---|---|
 | ar_bias | VIN GND EN IBA IBB IBL |
-| ar_amp | VIN GND EN IBA REF FB EAO |
-| ar_buffer | VIN GND EN IBB EAO PG |
+| ar_amp | VIN WELL GND ENI ENB IBA REF FB EAO |
+| ar_buffer | VIN WELL GND ENI ENB IBB EAO PG |
 | ar_divider | VOUT VOUTS FB GND TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 |
-| ar_pass | VIN PG VOUT ISNS |
-| ar_limit | VIN WELL GND EN IBL PG VOUTS ISNS |
-| ar_core | VIN GND EN VREF FBA FB PG VOUTS IBL TRIM0 .. TRIM4 |
+| ar_pass | VIN WELL PG VOUT ISNS |
+| ar_limit | VIN WELL GND SSE IBL PG VOUTS ISNS |
+| ar_guard | VIN VOUTS GND EN VREF WELL ENI ENB SSE |
+| ar_core | VIN WELL GND ENI ENB VREF FBA FB PG VOUTS IBL TRIM0 .. TRIM4 |
 | armor_rail | VIN VOUT GND VREF EN TRIM0 .. TRIM4 |
 
 ## Results
