@@ -500,6 +500,24 @@ pass_dc          cgate_pf               14.2        18.9       14.3       16.8  
 pass_dc          cgate_triode_pf        22.2        22.4       22.2       22.4        22.2 to 22.4
 ===============  =====================  ==========  =========  =========  ==========  ==================
 
+Supervisor
+~~~~~~~~~~
+
+The supervisor's three shortest benches were run at the same four crossings after it went in
+(``make crossings``, schematic netlists, every row of that configuration met):
+
+================  =====================  ==========  =========  =========  ==========  ==============
+bench             figure                 least       at         greatest   at          limit
+================  =====================  ==========  =========  =========  ==========  ==============
+en_glitch         vout_min_v             2.478       ff_lv_hot  2.4925                 at least 2.45
+en_glitch         filter_fall_us         5.00        ss_rc_low  8.95                   2 to 20
+en_glitch         filter_rise_us         4.52        ss_rc_low  7.97                   2 to 20
+vin_loss          irev_ma (1, 10 us)     0.956                  4.277      ff_rc_high  at most 10
+uvlo              uvlo_rising_v          2.4888                 2.4963     ss_hv_cold  at most 2.65
+uvlo              uvlo_falling_v         2.3449                 2.3504     ss_rc_low   2.1 to 2.5
+uvlo              band_chatter_mv        0                      0                      at most 20
+================  =====================  ==========  =========  =========  ==========  ==============
+
 What the crossings show
 ~~~~~~~~~~~~~~~~~~~~~~~
 
