@@ -3,7 +3,7 @@ import os
 import re
 import sys
 
-from spicedata import DataError, read_columns
+from spicedata import DataError, read_columns, read_run_log, withheld
 
 BAND_TOP_V = 2.75
 MIN_POINTS = 5
@@ -99,17 +99,16 @@ def main(argv):
     folder = os.environ.get("SIGNOFF_DIR", ".")
     path = os.path.join(folder, argv[1] if len(argv) > 1 else "uvlo.dat")
     try:
-        with open(os.path.join(folder, "run.log")) as handle:
-            log = handle.read().splitlines()
-    except OSError as err:
+        log = read_run_log(folder)
+    except DataError as err:
         print(f"band_chatter: {err}")
         return 1
 
     # The deck's guard withheld the figures of a macro that does not regulate, and the row fails as
     # unmeasured because nothing is printed here.
-    withheld = [line.strip() for line in log if line.startswith("guard:")]
-    if withheld:
-        print(f"band_chatter: {withheld[0]}")
+    refusal = withheld(log)
+    if refusal:
+        print(f"band_chatter: {refusal}")
         return 0
 
     try:

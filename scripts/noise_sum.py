@@ -3,7 +3,7 @@ import os
 import re
 import sys
 
-from spicedata import DataError, read_columns, read_raw_ascii
+from spicedata import DataError, read_columns, read_raw_ascii, read_run_log, withheld
 
 BOLTZMANN = 1.380649e-23
 BAND = (10.0, 1.0e5)
@@ -194,17 +194,16 @@ def main(argv):
         print("noise: SIGNOFF_TEMP is not set")
         return 2
     try:
-        with open(os.path.join(folder, "run.log")) as handle:
-            log = handle.read().splitlines()
-    except OSError as err:
+        log = read_run_log(folder)
+    except DataError as err:
         print(f"noise: {err}")
         return 1
 
     # A dead or railed macro is no failure of this script: the deck's guard withheld the analysis,
     # and the row fails as unmeasured because no figure is printed.
-    withheld = [line.strip() for line in log if line.startswith("guard:")]
-    if withheld:
-        print(f"noise: {withheld[0]}")
+    refusal = withheld(log)
+    if refusal:
+        print(f"noise: {refusal}")
         return 0
 
     try:

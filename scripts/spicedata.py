@@ -1,4 +1,5 @@
 import math
+import os
 
 
 class DataError(Exception):
@@ -65,3 +66,20 @@ def read_raw_ascii(path):
                 value = math.nan
             vectors[name].append(value)
     return vectors
+
+
+def read_run_log(folder):
+    """Lines of the deck's run.log in a run folder."""
+    path = os.path.join(folder, "run.log")
+    try:
+        with open(path) as handle:
+            return handle.read().splitlines()
+    except OSError as err:
+        raise DataError(f"cannot read {path}: {err}") from err
+
+
+def withheld(log):
+    """The deck guard's refusal, or None when the deck printed its figures."""
+    refusals = [line.strip() for line in log if line.startswith("guard:")]
+    return refusals[0] if refusals else None
+
