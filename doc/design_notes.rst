@@ -110,6 +110,62 @@ in ar_divider and gave 200.3 mV in a run of the model bench on a patched copy.
   one fine DC sweep of some 3000 points for each load and supply, which made the bench too slow for
   CI. It now sweeps coarsely, then finely around the coarse crossing.
 
+The model follows the supervisor through its own SSE, which is high when the filtered EN is high, VIN
+is above the lock-out and VREF is present. SSE low turns the pass off and resets the ramp, as on the
+transistors, and the ramp is timed from SSE on both sides, because the transistors' pass current
+starts only there. EN passes an inertial delay, one for each edge, so an EN level held for less than
+its edge's delay is lost. The lock-out releases above UVLO_RISE_RATIO x VREF and, once released, engages
+below UVLO_FALL_RATIO x VREF. It starts again from the rising threshold whenever the filtered EN is low,
+as ar_guard's does. VREF present means VREF above VREF_PRESENT_V. VREF is an input of the model, and
+every harness drives it at 0.8 V. The model bench measures the five parameters on ar_guard alone at
+the corner, reading SSE at half of WELL, in one ngspice session of about 6 s:
+
+- VIN swept from 2.0 to 2.8 V and back at 1 V/ms, with EN tied to VIN and VOUTS at 0 V, for the two
+  ratios;
+- VREF ramped from 0 to 0.8 V with EN high, for VREF present;
+- EN low from 20 to 60 us at the corner's supply, for the delay of each edge.
+
+The figures below come from `signoff sim` of the model bench at each corner, with the drawn ar_core
+and ar_limit extracted and ar_guard and ar_pass on the schematic. The enable time now includes the
+filter's rise delay on both sides.
+
+======  ========  ========  ============  ========  ========  ===============  ============
+corner  rising    falling   VREF present  EN rise   EN fall   model_agreement  enable error
+======  ========  ========  ============  ========  ========  ===============  ============
+tt      2.4935 V  2.3478 V  0.5945 V      5.975 us  6.722 us  0.0586 mV        2.40 %
+slow    2.4965 V  2.3498 V  0.6005 V      7.591 us  8.427 us  0.0417 mV        0.17 %
+fast    2.4889 V  2.3458 V  0.5815 V      4.788 us  5.296 us  0.0824 mV        7.18 %
+======  ========  ========  ============  ========  ========  ===============  ============
+
+The lock-out's figures are the measured ratios times 0.8 V. The model's enable times are 91.2 us (tt),
+144.8 us (slow) and 53.6 us (fast) against the transistors' 93.4, 144.6 and 57.8 us.
+
+- Once the supervisor was in, the model bench stopped at tt in its loop gain step ("the loop gain never
+  falls through unity"). ngspice found no operating point there by Newton, gmin or source stepping, and
+  the sign-off's [spice] init does not reach an ngspice that a script starts, so its default 10 us
+  fallback transient ran and left the soft start half charged. Every session of the bench now sends
+  ``optran 1 1 1 1u 3m 0`` first. That was not enough, because the loop was broken by 1e9 H and 1 F,
+  which a transient treats as an open wire and a held FBA, so the fallback ended with the loop open.
+  The loop is now read by a Tian probe in the FB to FBA wire, as the stability bench does, which keeps
+  the loop closed at DC.
+- The noise step then stopped on the supervisor's fully-on switches, whose channel noise the kit gives
+  as NaN (the kit's trap that the noise bench handles). It now injects across the same twelve switches
+  as the noise bench. Each of its analyses also ran the 3 ms fallback again (10 of 11 at tt before it
+  stopped). The loop and noise sessions now start every operating point from the node voltages of a
+  first one, found in a session of its own, and refuse a result that comes from the fallback. The 32
+  codes follow the trim bench's die, with the load as a parameter, because each of its operating points
+  begins with a reset that returns altered sources to the deck's values.
+- The filter's delays read from the sweep run at 1 us steps came out 5.72 and 6.36 us at tt, against
+  5.94 and 6.72 us at 20 ns steps. They now come from a second run of 100 us at 50 ns steps.
+- At slow the transistors' SSE crosses its mid-level three times in 46 ns as it rises after the
+  filter (67.595, 67.612 and 67.641 us in the bench's EN step), while ar_guard's bias restarts, and
+  the bench, which wanted a single edge, stopped. Crossings less than 1 us apart now make one transition,
+  read at its last crossing, and a run that returns to its old level still fails. The bench prints the
+  extra crossings (sse_extra_crossings, 2 at slow, 0 at tt and fast). The 16 ns low of SSE has no row.
+- The whole model bench takes about 10 min at tt on a shared machine. Most of it is the amplifier
+  chain's DC sweeps, in which ngspice needs gmin stepping at nearly every point (962 times at tt).
+  Raising itl2 to 400 did not change that, and a gshunt of 1e-12 S still left 819, so neither is used.
+
 Trim solver and tester task
 ---------------------------
 

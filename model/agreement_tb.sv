@@ -5,13 +5,14 @@
 module agreement_tb;
 
   real vin = 3.3;
+  real vref = 0.8;    // the transistor benches' VREF, so the lock-out and VREF present release
   real iload = 1.0e-3;
   logic [4:0] trim = 5'd16;
   logic en = 1'b0;
   real vout;
 
-  ar_model #(`AR_MODEL_PARAMS, `AR_MODEL_LIMIT_PARAMS) dut (
-    .vin(vin), .iload(iload), .trim(trim), .en(en), .die_offset_v(0.0), .vout(vout));
+  ar_model #(`AR_MODEL_PARAMS, `AR_MODEL_LIMIT_PARAMS, `AR_MODEL_GUARD_PARAMS) dut (
+    .vin(vin), .vref(vref), .iload(iload), .trim(trim), .en(en), .die_offset_v(0.0), .vout(vout));
 
   localparam real SETTLE_NS = 50.0e3;
   localparam integer AVERAGE_STEPS = 500;   // 10 us of samples

@@ -2,8 +2,7 @@
 `timescale 1ns/1ps
 
 module ar_model #(
-  // REFERENCE AND AMPLIFIER
-  parameter real VREF_V = 0.8,
+  // AMPLIFIER
   parameter real OFFSET_V = 0.0,          // FB less VREF at LOAD_REF_A and VIN_REF_V
   parameter real LOAD_REF_A = 1.0e-3,
   parameter real VIN_REF_V = 3.3,
@@ -37,9 +36,18 @@ module ar_model #(
   parameter real ILIM_SHORT_A = 98.0e-3,    // VOUT at 0 V
   parameter real FOLD_LOW_V = 0.1,          // the limit rises in a straight line between these
   parameter real FOLD_HIGH_V = 0.95,
-  parameter real RAMP_START_A = 17.0e-3,    // limit as EN rises
-  parameter real RAMP_DELAY_S = 28.0e-6,    // held at the start value this long after EN rises
+  parameter real RAMP_START_A = 17.0e-3,    // limit as SSE rises
+  parameter real RAMP_DELAY_S = 28.0e-6,    // held at the start value this long after SSE rises
   parameter real RAMP_SLOPE_A_PER_S = 530.0,
+
+  // SUPERVISOR
+  // SSE, which runs the pass and the soft start, needs the filtered EN, VIN above the lock-out and
+  // VREF present. The lock-out's thresholds are fixed ratios of VREF.
+  parameter real UVLO_RISE_RATIO = 3.125,   // VIN over VREF where the lock-out releases
+  parameter real UVLO_FALL_RATIO = 2.9375,  // and where it engages again once released
+  parameter real VREF_PRESENT_V = 0.6,
+  parameter real EN_RISE_DELAY_S = 6.0e-6,  // EN to SSE; an EN level held for less is lost
+  parameter real EN_FALL_DELAY_S = 6.0e-6,
 
   // NOISE
   parameter real NOISE_V_RTHZ = 90.0e-9,  // output density, flat equivalent over 10 Hz to 100 kHz
@@ -48,6 +56,7 @@ module ar_model #(
   parameter real STEP_NS = 20.0
 ) (
   input  real        vin,
+  input  real        vref,
   input  real        iload,
   input  logic [4:0] trim,
   input  logic       en,
@@ -79,7 +88,7 @@ module ar_model #(
   function automatic real regulated(input real supply, input real load, input logic [4:0] code,
                                     input real offset);
     real feedback;
-    feedback = VREF_V + OFFSET_V + offset + LINE_V_PER_V * (supply - VIN_REF_V);
+    feedback = vref + OFFSET_V + offset + LINE_V_PER_V * (supply - VIN_REF_V);
     if (load >= LOAD_REF_A)
       feedback += TRANSRES_OHM * (load - LOAD_REF_A);
     else
@@ -115,6 +124,18 @@ module ar_model #(
     return limit;
   endfunction
 
+  // SUPERVISOR STATE
+  // The filter is an inertial delay: EN must hold its new level for the edge's whole delay.
+  localparam integer RISE_STEPS = $rtoi(EN_RISE_DELAY_S / STEP_S + 0.5);
+  localparam integer FALL_STEPS = $rtoi(EN_FALL_DELAY_S / STEP_S + 0.5);
+
+  logic   en_filtered, supply_good, sse;
+  integer en_held;
+
+  function automatic logic lockout_released(input logic released, input real supply, input real reference);
+    return supply > (released ? UVLO_FALL_RATIO : UVLO_RISE_RATIO) * reference;
+  endfunction
+
   // LOOP SECTIONS AND NOISE
   // The noise is white at the sample rate, so its density below the loop poles is NOISE_V_RTHZ.
   real alpha1, alpha2, noise_sigma;
@@ -131,10 +152,27 @@ module ar_model #(
     section2 = 0.0;
     since_enable = 0.0;
     vout = 0.0;
+    en_filtered = 1'b0;
+    en_held = 0;
+    supply_good = 1'b0;
+    sse = 1'b0;
   end
 
   always #(STEP_NS) begin
-    if (en === 1'b1) begin
+    // EN filter, lock-out and VREF present
+    if ((en === 1'b1) != en_filtered) begin
+      en_held++;
+      if (en_held > (en_filtered ? FALL_STEPS : RISE_STEPS)) begin
+        en_filtered = !en_filtered;
+        en_held = 0;
+      end
+    end else begin
+      en_held = 0;
+    end
+    supply_good = en_filtered && lockout_released(supply_good, vin, vref);
+    sse = en_filtered && supply_good && vref > VREF_PRESENT_V;
+
+    if (sse) begin
       target = regulated(vin, iload, trim, die_offset_v);
       if (target > dropout_limit(vin, iload))
         target = dropout_limit(vin, iload);

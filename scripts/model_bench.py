@@ -4,10 +4,12 @@ import os
 import subprocess
 import sys
 
+from loopgain import loop_gain
 from ngspice_pipe import Session, SpiceError, command_setting
 from noise_sum import read_candidates, read_listing, total_noise
 from spicedata import DataError, read_columns, read_raw_ascii
-from trim_bench import DECK, Die, TrimError, read_spice, switch_nets, trim_sources
+from trim_bench import (DECK, FIXED_NETS, Die, TrimError, hint_lines, node_voltages, read_spice, switch_nets,
+                        trim_sources)
 
 ROW_LOAD = 1e-3
 LOADS = (0.1e-3, 1e-3, 50e-3)
@@ -16,6 +18,7 @@ EXTRA_CODES = (0, 16, 31)
 NOISE_LOAD = 10e-3
 NOISE_BAND = (10.0, 1.0e5)
 BALANCE = 0.01
+LOAD_HALVINGS = 4
 MODEL_SOURCES = ("model/ar_model.sv", "model/agreement_tb.sv")
 
 LIMIT_VOUT = 2.0
@@ -30,6 +33,19 @@ SETTLED_SPREAD = 0.01
 START_WINDOW = (1e-6, 10e-6)
 RAMP_WINDOW = (0.4, 0.75)
 RAMP_POINTS = 5
+
+BENCH_VREF = 0.8
+SWEEP_VIN = (2.0, 2.8)
+SWEEP_TIME = 0.8e-3           # each way, 1 V/ms as in the lock-out bench
+SWEEP_STEP = 1e-6
+EN_FALL_AT = 20e-6
+EN_RISE_AT = 60e-6
+EN_STOP = 100e-6
+EN_STEP = 50e-9
+EDGE = 100e-9
+# SSE may cross its mid-level more than once as the supervisor's bias restarts (three crossings in 46 ns
+# at slow); crossings closer than this make one transition, which ends at the last.
+SETTLE_SPAN = 1e-6
 
 HEAD = """{title}
 .include {header}
@@ -67,14 +83,14 @@ Vout vout 0 dc 2.5
 """
 
 LOOP = """
-* LOOP BROKEN FOR AC ONLY
+* TIAN PROBE IN THE FB TO FBA WIRE
+* The loop stays closed at DC, so the fallback transient of the first operating point settles it.
 xguard vin vout 0 en vref well eni enb sse ar_guard
 xcore vin well 0 eni enb vref fba fb pg vout ibl t0 t1 t2 t3 t4 ar_core
 xlimit vin well 0 sse ibl pg vout isns ar_limit
 xpass vin well pg vout isns ar_pass
-Lbreak fb fba 1e9
-Cinject fba inject 1
-Vinject inject 0 dc 0 ac 1
+Vprobe fba fb dc 0 ac 1
+Iprobe 0 fba dc 0 ac 0
 Cout vout vesr 1u
 Resr vesr 0 10m
 Iload vout 0 dc {load}
@@ -102,6 +118,35 @@ Vhold vouth 0 dc {held}
 .end
 """
 
+GUARD = """model supervisor bench
+.include {header}
+.include {netlist}
+
+* LOCK-OUT
+* VIN up and down with EN tied to it and VOUTS held at 0 V, so SSE follows the lock-out alone.
+Vsweep vsweep 0 pwl(0 {low} {top} {high} {end} {low})
+Rsweep vsweep ensweep 1k
+Vref vrefsrc 0 dc {vref}
+Rref vrefsrc vref 10k
+Vouts vouts 0 dc 0
+xsweep vsweep vouts 0 ensweep vref wellsweep enisweep enbsweep ssesweep ar_guard
+
+* EN FILTER
+* VIN at the corner's supply, EN low from {fall_us} us to {rise_us} us.
+Vsupply vsupply 0 dc {vin}
+Ven ensrc 0 pwl(0 {vin} {fall_at} {vin} {fall_end} 0 {rise_at} 0 {rise_end} {vin})
+Ren ensrc enstep 1k
+xstep vsupply vouts 0 enstep vref wellstep enistep enbstep ssestep ar_guard
+
+* VREF PRESENT
+* VREF ramped from 0 V with EN high.
+Vramp rampsrc 0 pwl(0 0 {end} {vref})
+Rramp rampsrc vrefr 10k
+Rhigh vsupply enramp 1k
+xramp vsupply vouts 0 enramp vrefr wellramp eniramp enbramp sseramp ar_guard
+.end
+"""
+
 NOISE = """
 * CLOSED LOOP FOR NOISE
 """ + CLOSED_LOOP + """Iload vout 0 dc {load}
@@ -126,7 +171,56 @@ def open_session(folder, name, text):
     path = os.path.join(folder, f"{name}.sp")
     with open(path, "w") as handle:
         handle.write(text)
-    return Session(path, folder, log_name=f"{name}.log")
+    session = Session(path, folder, log_name=f"{name}.log")
+    # The sign-off's [spice] init does not reach an ngspice started here. Without it a failed operating
+    # point falls back to a 10 us transient, which leaves the soft start half charged.
+    try:
+        session.command("optran 1 1 1 1u 3m 0")
+    except SpiceError:
+        session.close()
+        raise
+    return session
+
+
+def source_nets(text):
+    """Nets that the deck's voltage sources hold, which no operating-point hint may name."""
+    nets = {"0"}
+    for line in text.splitlines():
+        fields = line.lower().split()
+        if len(fields) >= 3 and fields[0].startswith("v"):
+            nets.update(fields[1:3])
+    return nets
+
+
+# From ngspice's zero start the supervisor's hysteresis and bootstrapped well stop gmin and source
+# stepping, and each analysis then runs the 3 ms fallback transient again. A session that runs many
+# analyses takes a first operating point in a session of its own and starts every later one from it.
+def hinted_session(folder, name, text, prepare):
+    """A session of the deck whose every operating point starts from a first one's node voltages."""
+    first_session = open_session(folder, f"{name}_first", text)
+    try:
+        prepare(first_session)
+        first_session.command("op")
+        first = node_voltages(first_session)
+    finally:
+        first_session.close()
+    fixed = source_nets(text)
+    hints = "\n".join(f".nodeset v({net})={value:.9g}" for net, value in sorted(first.items()) if net not in fixed)
+    if not text.endswith(".end\n"):
+        raise BenchError(f"{name} deck does not end with .end")
+    session = open_session(folder, name, text[:-len(".end\n")] + "* OPERATING-POINT HINTS\n" + hints + "\n.end\n")
+    try:
+        prepare(session)
+    except SpiceError:
+        session.close()
+        raise
+    return session
+
+
+def steady(session, command):
+    """Run one analysis of a hinted session; its operating point must not come from the fallback transient."""
+    if any("transient op" in line.lower() for line in session.command(command)):
+        raise BenchError(f"{command}: no DC solution from the hints, only the fallback transient")
 
 
 def apply_code(session, code, vin):
@@ -270,13 +364,13 @@ def enable_time(times, en, vout, vin):
 
 
 def ramp_fit(times, current, enabled, full):
-    """(start value A, slope A/s, delay s after EN) of the ramped limit, a flat start and then a line."""
+    """(start value A, slope A/s, delay s after SSE rises) of the ramped limit, a flat start and then a line."""
     start_currents = [i for t, i in zip(times, current) if START_WINDOW[0] <= t - enabled <= START_WINDOW[1]]
     if not start_currents:
-        raise BenchError("no pass current sample just after EN rises")
+        raise BenchError("no pass current sample just after SSE rises")
     start = min(start_currents)
     if not start > 0.0:
-        raise BenchError(f"pass current {start * 1e3:.4g} mA as EN rises")
+        raise BenchError(f"pass current {start * 1e3:.4g} mA as SSE rises")
 
     # LINE THROUGH THE RISE
     low, high = (level * full for level in RAMP_WINDOW)
@@ -300,29 +394,180 @@ def ramp_fit(times, current, enabled, full):
 
 
 def measure_start(folder, header, netlist, vin):
-    """Time, EN and VOUT of the copy that starts, and the held copy's pass current, from one transient."""
+    """Time, EN, VOUT of the copy that starts, the held copy's pass current, and the time its SSE rises."""
     session = open_session(folder, "start", deck_head("model soft start bench", header, netlist, vin, True,
                                                       rise=ENABLE_AT)
                            + START.format(held=LIMIT_VOUT, load=ROW_LOAD))
     try:
         apply_code(session, 16, vin)
         session.command(f"tran 0.5u {ENABLE_STOP:g}")
-        session.command("wrdata start.dat v(en) v(vout) i(vhold)")
+        session.command("wrdata start.dat v(en) v(vout) i(vhold) v(sseh) v(wellh)")
     finally:
         session.close()
-    rows = read_columns(os.path.join(folder, "start.dat"), ncols=6)
-    return [row[0] for row in rows], [row[1] for row in rows], [row[3] for row in rows], [row[5] for row in rows]
+    rows = read_columns(os.path.join(folder, "start.dat"), ncols=10)
+    times = [row[0] for row in rows]
+    sse = [row[7] for row in rows]
+    well = [row[9] for row in rows]
+    checked(times, sse, well)
+    _, started, _ = one_transition(edges(times, sse, [w / 2.0 for w in well]), 1, "SSE")
+    return times, [row[1] for row in rows], [row[3] for row in rows], [row[5] for row in rows], started
+
+
+# SUPERVISOR
+def checked(times, *waves):
+    if len(times) < 2 or any(len(wave) != len(times) for wave in waves):
+        raise BenchError("waveforms short or of unequal length")
+    if not all(math.isfinite(value) for wave in (times,) + waves for value in wave):
+        raise BenchError("waveform not finite")
+    if any(later < earlier for earlier, later in zip(times, times[1:])):
+        raise BenchError("time runs backwards")
+
+
+def edges(times, values, levels):
+    """(time, +1 rising or -1 falling) of each crossing of values through levels, interpolated."""
+    found = []
+    for k in range(1, len(times)):
+        before, after = values[k - 1] - levels[k - 1], values[k] - levels[k]
+        if (before < 0.0) != (after < 0.0):
+            share = before / (before - after)
+            found.append((times[k - 1] + share * (times[k] - times[k - 1]), 1 if after >= 0.0 else -1))
+    return found
+
+
+def transitions(found, name):
+    """(first crossing, last crossing, direction, crossings) of each transition: a run of crossings less
+    than SETTLE_SPAN apart that leaves the signal at its other level. A run that returns is a pulse and fails."""
+    runs = []
+    for moment, direction in found:
+        if runs and moment - runs[-1][-1][0] < SETTLE_SPAN:
+            runs[-1].append((moment, direction))
+        else:
+            runs.append([(moment, direction)])
+    for run in runs:
+        if len(run) % 2 == 0:
+            raise BenchError(f"{name} pulses for {(run[-1][0] - run[0][0]) * 1e9:.0f} ns at {run[0][0] * 1e6:.3f} us")
+    return [(run[0][0], run[-1][0], run[-1][1], len(run)) for run in runs]
+
+
+def one_transition(found, direction, name):
+    """(first crossing, last crossing, extra crossings) of the signal's only transition in this direction."""
+    picked = [(first, last, count - 1) for first, last, sense, count in transitions(found, name)
+              if sense == direction]
+    if len(picked) != 1:
+        raise BenchError(f"{name} {'rises' if direction > 0 else 'falls'} {len(picked)} times, not once")
+    return picked[0]
+
+
+def value_at(times, values, moment):
+    for k in range(1, len(times)):
+        if times[k - 1] <= moment <= times[k]:
+            span = times[k] - times[k - 1]
+            share = (moment - times[k - 1]) / span if span > 0.0 else 0.0
+            return values[k - 1] + share * (values[k] - values[k - 1])
+    raise BenchError(f"{moment:g} s lies outside the waveform")
+
+
+def lockout_ratios(times, vin, vref, sse, well):
+    """(VIN over VREF where SSE rises, where it falls, extra crossings) of a VIN sweep with EN tied to VIN."""
+    checked(times, vin, vref, sse, well)
+    found = edges(times, sse, [w / 2.0 for w in well])
+    ratios, extra = [], 0
+    for direction in (1, -1):
+        _, moment, more = one_transition(found, direction, "SSE")
+        reference = value_at(times, vref, moment)
+        if not reference > 0.0:
+            raise BenchError(f"VREF {reference:.4g} V as SSE switches")
+        ratios.append(value_at(times, vin, moment) / reference)
+        extra += more
+    if not ratios[0] > ratios[1] > 0.0:
+        raise BenchError(f"lock-out releases at {ratios[0]:.4f} x VREF and engages at {ratios[1]:.4f} x VREF")
+    return ratios[0], ratios[1], extra
+
+
+def vref_present(times, vref, sse, well):
+    """(VREF where SSE rises as VREF ramps up, extra crossings); SSE must rise once and never fall."""
+    checked(times, vref, sse, well)
+    found = edges(times, sse, [w / 2.0 for w in well])
+    if any(direction < 0 for _, _, direction, _ in transitions(found, "SSE")):
+        raise BenchError("SSE falls while VREF rises")
+    _, moment, extra = one_transition(found, 1, "SSE")
+    level = value_at(times, vref, moment)
+    if not level > 0.0:
+        raise BenchError(f"SSE rises with VREF at {level:.4g} V")
+    return level, extra
+
+
+def filter_delays(times, en, sse, vin, well):
+    """(EN rising to SSE rising, EN falling to SSE falling, extra crossings of SSE) in seconds, each signal
+    at half its swing and SSE at its last crossing of a transition."""
+    checked(times, en, sse, vin, well)
+    en_edges = edges(times, en, [v / 2.0 for v in vin])
+    sse_edges = edges(times, sse, [w / 2.0 for w in well])
+    delays, extra = [], 0
+    for direction in (1, -1):
+        _, enabled, _ = one_transition(en_edges, direction, "EN")
+        first, moment, more = one_transition(sse_edges, direction, "SSE")
+        if not first > enabled:
+            raise BenchError(f"SSE {'rises' if direction > 0 else 'falls'} {(enabled - first) * 1e6:.3f} us "
+                             f"before EN")
+        delays.append(moment - enabled)
+        extra += more
+    return delays[0], delays[1], extra
+
+
+def measure_guard(folder, header, netlist, vin):
+    """Lock-out ratios, VREF present and the EN filter's two delays of ar_guard alone."""
+    low, high = SWEEP_VIN
+    text = GUARD.format(header=header, netlist=netlist, vin=vin, vref=BENCH_VREF, low=low, high=high,
+                        top=f"{SWEEP_TIME:g}", end=f"{2 * SWEEP_TIME:g}",
+                        fall_at=f"{EN_FALL_AT:g}", fall_end=f"{EN_FALL_AT + EDGE:g}",
+                        rise_at=f"{EN_RISE_AT:g}", rise_end=f"{EN_RISE_AT + EDGE:g}",
+                        fall_us=f"{EN_FALL_AT * 1e6:g}", rise_us=f"{EN_RISE_AT * 1e6:g}")
+    session = open_session(folder, "guard", text)
+    # The slow sweeps take 1 us steps. The filter's RC read at 1 us steps came out 0.2 to 0.4 us short, so
+    # its delays come from a second, short run at 50 ns.
+    try:
+        session.command(f"tran 0.1u {2 * SWEEP_TIME:g} 0 {SWEEP_STEP:g}")
+        session.command("wrdata sweep.dat v(vsweep) v(vref) v(ssesweep) v(wellsweep) "
+                        "v(vrefr) v(sseramp) v(wellramp)")
+        session.command(f"tran 10n {EN_STOP:g} 0 {EN_STEP:g}")
+        session.command("wrdata filter.dat v(enstep) v(ssestep) v(vsupply) v(wellstep)")
+    finally:
+        session.close()
+
+    rows = read_columns(os.path.join(folder, "sweep.dat"), ncols=14)
+    times = [row[0] for row in rows]
+    columns = [[row[2 * k + 1] for row in rows] for k in range(7)]
+    vin_sweep, vref, sse, well, vref_ramp, sse_ramp, well_ramp = columns
+    rising, falling, sweep_extra = lockout_ratios(times, vin_sweep, vref, sse, well)
+    present, ramp_extra = vref_present(times, vref_ramp, sse_ramp, well_ramp)
+
+    rows = read_columns(os.path.join(folder, "filter.dat"), ncols=8)
+    times = [row[0] for row in rows]
+    en, sse, supply, well = ([row[2 * k + 1] for row in rows] for k in range(4))
+    rise, fall, filter_extra = filter_delays(times, en, sse, supply, well)
+    return {"rise_ratio": rising, "fall_ratio": falling, "vref_present": present, "rise_delay": rise,
+            "fall_delay": fall, "extra_crossings": sweep_extra + ramp_extra + filter_extra}
 
 
 # LOOP GAIN BENCH
-def crossover(rows):
-    """(crossover Hz, phase margin deg, low-frequency gain) of T = -v(fb)/v(fba) from wrdata rows."""
+def probe_points(voltage_rows, current_rows):
+    """(Hz, loop gain) from the probe's two runs, wrdata rows of tv and ti, by Tian's combination."""
+    if not voltage_rows or len(voltage_rows) != len(current_rows):
+        raise BenchError(f"{len(voltage_rows)} voltage-injection and {len(current_rows)} current-injection points")
     points = []
-    for row in rows:
-        fed = complex(row[4], row[5])
-        if fed == 0:
-            raise BenchError("no signal at FBA")
-        points.append((row[0], -complex(row[1], row[2]) / fed))
+    for voltage, current in zip(voltage_rows, current_rows):
+        if voltage[0] != current[0]:
+            raise BenchError(f"probe runs disagree in frequency at {voltage[0]:g} Hz")
+        tv, ti = complex(voltage[1], voltage[2]), complex(current[1], current[2])
+        if not all(math.isfinite(part) for part in (tv.real, tv.imag, ti.real, ti.imag)) or tv + ti + 2.0 == 0:
+            raise BenchError(f"probe reading at {voltage[0]:g} Hz is not usable")
+        points.append((voltage[0], loop_gain(tv, ti)))
+    return points
+
+
+def crossover(points):
+    """(crossover Hz, phase margin deg, low-frequency gain) of (Hz, loop gain) points."""
     phase, previous, unwrapped = 0.0, None, []
     for _, gain in points:
         angle = math.degrees(cmath.phase(gain))
@@ -344,16 +589,22 @@ def crossover(rows):
 
 
 def measure_loop(folder, header, netlist, vin):
-    session = open_session(folder, "loop", deck_head("model loop gain bench", header, netlist, vin, True)
-                           + LOOP.format(load=ROW_LOAD))
+    text = deck_head("model loop gain bench", header, netlist, vin, True) + LOOP.format(load=ROW_LOAD)
+    session = hinted_session(folder, "loop", text, lambda spice: apply_code(spice, 16, vin))
     try:
-        apply_code(session, 16, vin)
-        session.command("op")
-        session.command("ac dec 20 10 100meg")
-        session.command("wrdata loop.dat v(fb) v(fba)")
+        steady(session, "op")
+        steady(session, "ac dec 20 10 100meg")
+        session.command("let tv = -v(fb) / v(fba)")
+        session.command("wrdata loop_tv.dat tv")
+        session.command("alter vprobe acmag=0")
+        session.command("alter iprobe acmag=1")
+        steady(session, "ac dec 20 10 100meg")
+        session.command("let ti = i(vprobe) / (1 - i(vprobe))")
+        session.command("wrdata loop_ti.dat ti")
     finally:
         session.close()
-    return crossover(read_columns(os.path.join(folder, "loop.dat"), ncols=6))
+    return crossover(probe_points(read_columns(os.path.join(folder, "loop_tv.dat"), ncols=3),
+                                  read_columns(os.path.join(folder, "loop_ti.dat"), ncols=3)))
 
 
 def second_pole(frequency, margin):
@@ -366,30 +617,38 @@ def second_pole(frequency, margin):
 
 
 # NOISE BENCH
+# The supervisor's logic and lock-out switches, fully on in regulation, as in the sign-off noise bench
+GUARD_SWITCHES = [
+    ("ischmitt1", "xguard.snl", "0"), ("ischmitt2", "xguard.enfb", "xguard.snl"), ("iuvbottom", "xguard.uvb", "0"),
+    ("iuvhyst", "xguard.uvh", "xguard.uvt"), ("iuvinv", "xguard.uvn", "0"), ("iprinv", "xguard.prn", "0"),
+    ("irevinv", "xguard.rev", "0"), ("inand1", "xguard.ssb", "xguard.sa1"), ("inand2", "xguard.sa1", "xguard.sa2"),
+    ("inand3", "xguard.sa2", "0"), ("inand4", "enb", "xguard.sb1"), ("inand5", "xguard.sb1", "0"),
+]
+
 def measure_noise(folder, header, netlist, nets, vin, temp):
     sources = [(f"iseg{1 << bit}", upper, lower) for bit, (upper, lower) in sorted(nets.items(), reverse=True)]
     sources.append(("ikick", kick_net(nets), "0"))
     sources += [("ifold", "xlimit.refs", "xlimit.foldr"), ("iramp", "xlimit.rdiode", "xlimit.join")]
+    sources += GUARD_SWITCHES
     injections = "\n".join(f"{name} {upper} {lower} dc 0 ac 0" for name, upper, lower in sources)
     text = deck_head("model noise bench", header, netlist, vin, True) + NOISE.format(load=NOISE_LOAD,
                                                                                   injections=injections)
     text = text.replace("Vref vrefsrc 0 dc 0.8", "Vref vrefsrc 0 dc 0.8 ac 1")
-    session = open_session(folder, "noise", text)
+    session = hinted_session(folder, "noise", text, lambda spice: apply_code(spice, 16, vin))
     try:
-        apply_code(session, 16, vin)
-        session.command("op")
+        steady(session, "op")
         vout = session.value("v(vout)")
         if abs(vout - 2.5) > 0.125 or abs(session.value("v(fb) - v(vref)")) > BALANCE:
             raise BenchError(f"noise bench out of regulation: VOUT {vout:.4f} V")
         session.command("set filetype=ascii")
         session.command("listing expand")
-        session.command("noise v(vout) vref dec 20 10 100k 1")
+        steady(session, "noise v(vout) vref dec 20 10 100k 1")
         session.command("setplot noise1")
         session.command("write noise.raw")
         session.command("alter vref acmag=0")
         for name, upper, lower in sources:
             session.command(f"alter {name} acmag=1")
-            session.command("ac dec 20 10 100k")
+            steady(session, "ac dec 20 10 100k")
             session.command("let transfer = v(vout)")
             session.command(f"let local = -({across(upper, lower)})")
             session.command(f"wrdata inject_{name}.dat transfer local")
@@ -405,18 +664,33 @@ def measure_noise(folder, header, netlist, nets, vin, temp):
 
 
 # TRANSISTOR POINTS
-def transistor_points(folder, header, netlist, nets, vin, points):
-    text = DECK.format(header=header, netlist=netlist, trim_vin=vin, trim_sources=trim_sources(),
-                       injections="", load=ROW_LOAD)
-    session = open_session(folder, "codes", text)
+# The load is a parameter, because every operating point of the die begins with a reset, which returns
+# altered sources to the deck's values.
+def transistor_points(folder, header, netlist, nets, vin, temp, points):
+    def deck(hints):
+        return DECK.format(header=header, netlist=netlist, trim_vin=vin, trim_sources=trim_sources(),
+                           injections="", load="{row_load}", hints=f".param row_load={ROW_LOAD:g}\n{hints}")
+
+    session = open_session(folder, "codes_first", deck(""))
+    try:
+        apply_code(session, 16, vin)
+        session.command(f"option temp={temp}")
+        session.command("op")
+        first = {net: value for net, value in node_voltages(session).items() if net not in FIXED_NETS}
+    finally:
+        session.close()
+
+    session = open_session(folder, "codes", deck(hint_lines(sorted(first))))
     results = {}
     try:
-        die = Die(session, nets)
-        die.vin = vin
+        die = Die(session, nets, first)
+        die.vin, die.temp = vin, temp
+        present = ROW_LOAD
         for supply, load, code in points:
-            session.command(f"alter vin dc={supply}")
-            session.command(f"alter iload dc={load}")
-            die.vin = supply
+            if load != present:
+                present = walk_load(die, session, present, load)
+            if supply != die.vin:
+                die.set_supply(supply, temp)
             point = die.measure(code)
             if point["iba"] < 0.4:
                 raise BenchError(f"bias not running at code {code}, {supply} V, {load * 1e3:g} mA")
@@ -430,6 +704,18 @@ def transistor_points(folder, header, netlist, nets, vin, points):
     return results
 
 
+def walk_load(die, session, present, load, depth=0):
+    """Solve at this load, first halfway wherever Newton fails from the last solution; the load reached."""
+    session.command(f"alterparam row_load={load:.9g}")
+    if die.solve():
+        return load
+    if depth == LOAD_HALVINGS:
+        raise BenchError(f"no DC solution at {load * 1e3:g} mA from {present * 1e3:g} mA")
+    session.command(f"alterparam row_load={present:.9g}")
+    middle = walk_load(die, session, present, (present + load) / 2.0, depth + 1)
+    return walk_load(die, session, middle, load, depth + 1)
+
+
 # MODEL
 def model_parameters(divider, offsets, ron_pass, loop, noise, vin):
     frequency, margin, _ = loop
@@ -438,7 +724,6 @@ def model_parameters(divider, offsets, ron_pass, loop, noise, vin):
     light = (offset - offsets[(vin, LOADS[0])]) / (ROW_LOAD - LOADS[0])
     line = (offsets[(SUPPLIES[1], ROW_LOAD)] - offsets[(SUPPLIES[0], ROW_LOAD)]) / (SUPPLIES[1] - SUPPLIES[0])
     return {
-        "VREF_V": 0.8,
         "OFFSET_V": offset,
         "LOAD_REF_A": ROW_LOAD,
         "VIN_REF_V": vin,
@@ -470,16 +755,27 @@ def limit_parameters(fold, ramp):
     }
 
 
+def guard_parameters(guard):
+    return {
+        "UVLO_RISE_RATIO": guard["rise_ratio"],
+        "UVLO_FALL_RATIO": guard["fall_ratio"],
+        "VREF_PRESENT_V": guard["vref_present"],
+        "EN_RISE_DELAY_S": guard["rise_delay"],
+        "EN_FALL_DELAY_S": guard["fall_delay"],
+    }
+
+
 def macro(name, parameters):
     body = ", \\\n  ".join(f".{key}({value:.9g})" for key, value in parameters.items())
     return f"`define {name} \\\n  {body}\n"
 
 
-def write_parameters(path, parameters, limit, corner):
+def write_parameters(path, parameters, limit, guard, corner):
     with open(path, "w") as handle:
         handle.write(f"// Generated by scripts/model_bench.py at corner {corner} (make model-params); do not edit.\n")
         handle.write(macro("AR_MODEL_PARAMS", parameters))
         handle.write(macro("AR_MODEL_LIMIT_PARAMS", limit))
+        handle.write(macro("AR_MODEL_GUARD_PARAMS", guard))
 
 
 def run_model(folder, points, enable_vin, enable_good):
@@ -552,18 +848,19 @@ def run(folder, header, netlist, vin, temp, corner):
     offsets, ron_pass, fold = measure_chain(folder, header, netlist, vin)
     loop = measure_loop(folder, header, netlist, vin)
     noise = measure_noise(folder, header, netlist, nets, vin, temp)
-    times, en, vout, held = measure_start(folder, header, netlist, vin)
+    guard = measure_guard(folder, header, netlist, vin)
+    times, en, vout, held, started = measure_start(folder, header, netlist, vin)
     enabled, good, enable_level = enable_time(times, en, vout, vin)
-    ramp = ramp_fit(times, held, enabled, fold["full"])
+    ramp = ramp_fit(times, held, started, fold["full"])
     parameters = model_parameters(divider, offsets, ron_pass, loop, noise, vin)
     limit = limit_parameters(fold, ramp)
-    write_parameters(os.path.join(folder, "model_params.svh"), parameters, limit, corner)
+    write_parameters(os.path.join(folder, "model_params.svh"), parameters, limit, guard_parameters(guard), corner)
 
     row_points = [(vin, ROW_LOAD, code) for code in range(32)]
     extra_points = [(vin, load, code) for code in EXTRA_CODES for load in (LOADS[0], LOADS[2])]
     extra_points += [(supply, ROW_LOAD, code) for code in EXTRA_CODES for supply in SUPPLIES if supply != vin]
     points = row_points + extra_points
-    transistors = {point_key(*p): v for p, v in transistor_points(folder, header, netlist, nets, vin,
+    transistors = {point_key(*p): v for p, v in transistor_points(folder, header, netlist, nets, vin, temp,
                                                                    points).items()}
     model, model_enable = run_model(folder, points, vin, enable_level)
 
@@ -600,6 +897,14 @@ def run(folder, header, netlist, vin, temp, corner):
     print(f"ramp_start_ma = {ramp[0] * 1e3:.3f}")
     print(f"ramp_slope_ma_per_us = {ramp[1] * 1e-3:.4f}")
     print(f"ramp_delay_us = {ramp[2] * 1e6:.3f}")
+    print(f"uvlo_rise_ratio = {guard['rise_ratio']:.5f}")
+    print(f"uvlo_fall_ratio = {guard['fall_ratio']:.5f}")
+    print(f"uvlo_rising_v = {guard['rise_ratio'] * BENCH_VREF:.4f}")
+    print(f"uvlo_falling_v = {guard['fall_ratio'] * BENCH_VREF:.4f}")
+    print(f"vref_present_v = {guard['vref_present']:.4f}")
+    print(f"en_rise_delay_us = {guard['rise_delay'] * 1e6:.3f}")
+    print(f"en_fall_delay_us = {guard['fall_delay'] * 1e6:.3f}")
+    print(f"sse_extra_crossings = {guard['extra_crossings']}")
 
 
 def main():

@@ -105,13 +105,14 @@ endmodule
 module model_die;
 
   real        vin = 3.3;
+  real        vref = 0.8;
   real        iload = 1.0e-3;
   logic       en = 1'b1;
   logic [4:0] trim;
   real        die_offset_v, vout;
 
-  ar_model #(`AR_MODEL_PARAMS, `AR_MODEL_LIMIT_PARAMS, .SEED(11)) die (
-    .vin, .iload, .trim, .en, .die_offset_v, .vout
+  ar_model #(`AR_MODEL_PARAMS, `AR_MODEL_LIMIT_PARAMS, `AR_MODEL_GUARD_PARAMS, .SEED(11)) die (
+    .vin, .vref, .iload, .trim, .en, .die_offset_v, .vout
   );
 
   model_tester harness (.vout, .trim, .die_offset_v);

@@ -1,5 +1,6 @@
 import math
 import os
+import subprocess
 import sys
 
 import pytest
@@ -13,23 +14,30 @@ ROOT = os.path.join(os.path.dirname(__file__), "..")
 CASES = os.path.join(ROOT, "tests", "cases")
 
 
-def loop_rows(gain, poles, sign=-1.0):
-    """wrdata rows of v(fb), v(fba) for T = gain / prod(1 + jf/p), with v(fba) = 1."""
-    rows = []
+def probe_rows(gain, poles, sign=1.0, share=0.05):
+    """tv and ti wrdata rows of the probe for T = sign * gain / prod(1 + jf/p), with the FB side's
+    impedance share times the FBA side's, so that neither run alone reads T."""
+    voltage, current = [], []
     for k in range(121):
         f = 10.0 * 10 ** (k / 20.0)
-        t = complex(gain)
+        t = complex(sign * gain)
         for pole in poles:
             t /= 1 + 1j * f / pole
-        fb = sign * t
-        rows.append([f, fb.real, fb.imag, f, 1.0, 0.0])
-    return rows
+        tv = t * (1 + share) + share
+        ti = t * (1 + 1 / share) + 1 / share
+        voltage.append([f, tv.real, tv.imag])
+        current.append([f, ti.real, ti.imag])
+    return voltage, current
+
+
+def loop_points(gain, poles, sign=1.0):
+    return model_bench.probe_points(*probe_rows(gain, poles, sign))
 
 
 # LOOP GAIN READING
 def test_crossover_one_pole_known_answer():
     # 1000 / (1 + jf/100): unity near 100 kHz, 90 deg of margin
-    frequency, margin, low = model_bench.crossover(loop_rows(1000.0, [100.0]))
+    frequency, margin, low = model_bench.crossover(loop_points(1000.0, [100.0]))
     assert frequency == pytest.approx(1.0e5, rel=0.01)
     assert margin == pytest.approx(90.0, abs=0.5)
     assert low == pytest.approx(1000.0, rel=0.01)
@@ -37,26 +45,41 @@ def test_crossover_one_pole_known_answer():
 
 def test_crossover_two_poles_known_answer():
     # x^4 + x^2 = (1e5 / p2)^2 with x = f / p2 gives x = 0.931, so 47.05 deg at 73.2 kHz
-    frequency, margin, _ = model_bench.crossover(loop_rows(1000.0, [100.0, 78.6e3]))
+    frequency, margin, _ = model_bench.crossover(loop_points(1000.0, [100.0, 78.6e3]))
     assert margin == pytest.approx(47.05 + 0.08, abs=0.3)
     assert frequency == pytest.approx(73.2e3, rel=0.01)
 
 
 def test_crossover_sign_matters():
-    _, margin, _ = model_bench.crossover(loop_rows(1000.0, [100.0], sign=1.0))
+    _, margin, _ = model_bench.crossover(loop_points(1000.0, [100.0], sign=-1.0))
     assert abs(margin - 90.0) > 90.0
 
 
 def test_crossover_without_unity_fails():
     with pytest.raises(model_bench.BenchError):
-        model_bench.crossover(loop_rows(0.5, [100.0]))
+        model_bench.crossover(loop_points(0.5, [100.0]))
 
 
-def test_crossover_without_drive_fails():
-    rows = loop_rows(1000.0, [100.0])
-    rows[3][4] = rows[3][5] = 0.0
+def test_probe_voltage_run_alone_reads_high():
+    # the voltage run alone puts the crossover 5 % high here; the combination must not
+    voltage, _ = probe_rows(1000.0, [100.0])
+    alone = [(row[0], complex(row[1], row[2])) for row in voltage]
+    assert model_bench.crossover(alone)[0] == pytest.approx(1.05e5, rel=0.01)
+
+
+@pytest.mark.parametrize("change", ["frequency", "nan", "short", "empty"])
+def test_probe_garbled_fails(change):
+    voltage, current = probe_rows(1000.0, [100.0])
+    if change == "frequency":
+        current[3][0] *= 1.01
+    elif change == "nan":
+        voltage[7][2] = math.nan
+    elif change == "short":
+        current = current[:-1]
+    elif change == "empty":
+        voltage, current = [], []
     with pytest.raises(model_bench.BenchError):
-        model_bench.crossover(rows)
+        model_bench.probe_points(voltage, current)
 
 
 def test_second_pole_known_answers():
@@ -105,10 +128,10 @@ def test_results_file_absent_fails(tmp_path):
 
 
 # MODEL EQUATIONS
-def run_model(tmp_path, parameters, points, limit=None, vin=3.3, enable_good=2.45):
+def run_model(tmp_path, parameters, points, limit=None, vin=3.3, enable_good=2.45, guard=None):
     """(settled VOUT at each point, enable time) of the model with these parameters."""
     model_bench.write_parameters(str(tmp_path / "model_params.svh"), parameters, limit or {"LIMITED": 0},
-                                 "nokit-test")
+                                 guard or NO_FILTER, "nokit-test")
     cwd = os.getcwd()
     os.chdir(ROOT)
     try:
@@ -117,11 +140,14 @@ def run_model(tmp_path, parameters, points, limit=None, vin=3.3, enable_good=2.4
         os.chdir(cwd)
 
 
-IDEAL = {"VREF_V": 0.8, "OFFSET_V": 0.0, "LOAD_REF_A": 1e-3, "VIN_REF_V": 3.3, "TRANSRES_OHM": 0.0,
+IDEAL = {"OFFSET_V": 0.0, "LOAD_REF_A": 1e-3, "VIN_REF_V": 3.3, "TRANSRES_OHM": 0.0,
          "LIGHT_TRANSRES_OHM": 0.0, "LINE_V_PER_V": 0.0, "R1_OHM": 442.0, "R2_FIXED_OHM": 193.0,
          "UNIT_OHM": 1.0, "RON0_OHM": 0.0, "RON1_OHM": 0.0, "RON2_OHM": 0.0, "RON3_OHM": 0.0,
          "RON4_OHM": 0.0, "RON_PASS_OHM": 4.0, "LOOP_POLE_HZ": 1e5, "SECOND_POLE_HZ": 3e5,
          "NOISE_V_RTHZ": 0.0}
+# The filter's delays at zero leave the enable tests below to the limit and the loop alone.
+NO_FILTER = {"UVLO_RISE_RATIO": 3.125, "UVLO_FALL_RATIO": 2.9375, "VREF_PRESENT_V": 0.6, "EN_RISE_DELAY_S": 0.0,
+             "EN_FALL_DELAY_S": 0.0}
 
 
 def test_model_divider_equation_known_answers(tmp_path):
@@ -181,6 +207,19 @@ def test_model_enable_within_headroom(tmp_path):
     limit = dict(FLAT, ILIM_A=10.0, ILIM_SHORT_A=10.0, RAMP_START_A=10.0)
     _, enable = run_model(tmp_path, dict(HIGH, RON_PASS_OHM=10.0), ONE_POINT, limit)
     assert enable == pytest.approx(10e-6 * math.log(3.29 / 0.84), rel=0.005)
+
+
+def test_model_enable_waits_out_the_filter(tmp_path):
+    # the flat limit's 50 us after the rise delay alone; the fall delay plays no part
+    guard = dict(NO_FILTER, EN_RISE_DELAY_S=7e-6, EN_FALL_DELAY_S=3e-6)
+    _, enable = run_model(tmp_path, HIGH, ONE_POINT, FLAT, guard=guard)
+    assert enable == pytest.approx(7e-6 + 2.45e-6 / 0.049, rel=0.005)
+
+
+def test_model_dropout_above_the_falling_threshold(tmp_path):
+    # 2.4 V lies between the thresholds (2.5 and 2.35 V at 0.8 V): a released lock-out stays released
+    values, _ = run_model(tmp_path, IDEAL, [(3.3, 1e-3, 16), (2.4, 1e-3, 16)])
+    assert values[model_bench.point_key(2.4, 1e-3, 16)] == pytest.approx(2.4 - 4.0 * 1e-3, abs=1e-6)
 
 
 def test_unlimited_model_enables_at_its_loop_poles(tmp_path):
@@ -354,13 +393,14 @@ def test_enable_file_bad_fails(name):
 
 
 # PARAMETER FILE
-def test_parameter_file_holds_both_macros(tmp_path):
+def test_parameter_file_holds_three_macros(tmp_path):
     path = tmp_path / "model_params.svh"
-    model_bench.write_parameters(str(path), {"VREF_V": 0.8, "OFFSET_V": 1e-3}, {"LIMITED": 1, "ILIM_A": 0.125},
-                                 "tt")
+    model_bench.write_parameters(str(path), {"OFFSET_V": 1e-3, "R1_OHM": 168e3}, {"LIMITED": 1, "ILIM_A": 0.125},
+                                 {"UVLO_RISE_RATIO": 3.1164, "EN_RISE_DELAY_S": 5.9e-6}, "tt")
     text = path.read_text()
-    assert "`define AR_MODEL_PARAMS \\\n  .VREF_V(0.8), \\\n  .OFFSET_V(0.001)\n" in text
+    assert "`define AR_MODEL_PARAMS \\\n  .OFFSET_V(0.001), \\\n  .R1_OHM(168000)\n" in text
     assert "`define AR_MODEL_LIMIT_PARAMS \\\n  .LIMITED(1), \\\n  .ILIM_A(0.125)\n" in text
+    assert "`define AR_MODEL_GUARD_PARAMS \\\n  .UVLO_RISE_RATIO(3.1164), \\\n  .EN_RISE_DELAY_S(5.9e-06)\n" in text
 
 
 def test_limit_parameters_from_measurements():
@@ -369,3 +409,229 @@ def test_limit_parameters_from_measurements():
     assert limit == {"LIMITED": 1, "ILIM_A": 0.126, "ILIM_SHORT_A": 0.098, "FOLD_LOW_V": 0.08,
                      "FOLD_HIGH_V": 0.94, "RAMP_START_A": 0.017, "RAMP_SLOPE_A_PER_S": 530.0,
                      "RAMP_DELAY_S": 28e-6}
+
+
+def test_guard_parameters_from_measurements():
+    guard = {"rise_ratio": 3.1164, "fall_ratio": 2.9348, "vref_present": 0.5945, "rise_delay": 5.9e-6,
+             "fall_delay": 6.7e-6}
+    assert model_bench.guard_parameters(guard) == {
+        "UVLO_RISE_RATIO": 3.1164, "UVLO_FALL_RATIO": 2.9348, "VREF_PRESENT_V": 0.5945,
+        "EN_RISE_DELAY_S": 5.9e-6, "EN_FALL_DELAY_S": 6.7e-6}
+
+
+# SUPERVISOR IN THE MODEL
+GUARD_EDGES = [  # SSE level, then the time, VIN or VREF at its edge
+    (1, "at_ns", 6000.0), (0, "at_ns", 48000.0), (1, "at_ns", 85000.0),
+    (0, "vin", 2.24), (1, "vin", 2.40),
+    (0, "vref", 0.55), (1, "vref", 0.65), (0, "vref", 1.10), (1, "vref", 0.99),
+]
+
+
+def test_model_supervisor_known_edges(tmp_path):
+    compiled = tmp_path / "guard.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(compiled), os.path.join(ROOT, "model", "ar_model.sv"),
+                    os.path.join(CASES, "model_guard_tb.sv")], check=True, capture_output=True, text=True)
+    done = subprocess.run(["vvp", "-n", str(compiled)], check=True, capture_output=True, text=True)
+    lines = [line.split() for line in done.stdout.splitlines() if line.startswith("sse ")]
+    assert "end" in done.stdout.splitlines()
+    assert len(lines) == len(GUARD_EDGES), done.stdout
+    for fields, (level, name, value) in zip(lines, GUARD_EDGES):
+        assert int(fields[1]) == level
+        tolerance = 25.0 if name == "at_ns" else 1.5e-3
+        assert float(fields[fields.index(name) + 1]) == pytest.approx(value, abs=tolerance), " ".join(fields)
+
+
+# SUPERVISOR READINGS
+def lockout_waves(rising=2.49, falling=2.35, up_first=True, reference=0.8):
+    """A VIN triangle of 1 V/ms between 2.0 and 2.8 V, with SSE switching at the two thresholds."""
+    times, vin, sse = [], [], []
+    released = not up_first
+    for k in range(1601):
+        t = k * 1e-6
+        ramp = 2.0 + 0.8 * (1.0 - abs(k - 800) / 800.0)
+        level = ramp if up_first else 4.8 - ramp
+        released = level > (falling if released else rising)
+        times.append(t)
+        vin.append(level)
+        sse.append(level if released else 0.0)
+    return times, vin, [reference] * len(times), sse, list(vin)
+
+
+@pytest.mark.parametrize("up_first", [True, False])
+def test_lockout_known_answer_in_either_order(up_first):
+    rise, fall, extra = model_bench.lockout_ratios(*lockout_waves(up_first=up_first))
+    assert rise == pytest.approx(2.49 / 0.8, abs=1e-3)
+    assert fall == pytest.approx(2.35 / 0.8, abs=1e-3)
+    assert extra == 0
+
+
+def test_lockout_scales_with_vref():
+    rise, fall, _ = model_bench.lockout_ratios(*lockout_waves(rising=2.6, falling=2.2, reference=0.75))
+    assert rise == pytest.approx(2.6 / 0.75, abs=1e-3)
+    assert fall == pytest.approx(2.2 / 0.75, abs=1e-3)
+
+
+def garble_lockout(change):
+    times, vin, vref, sse, well = lockout_waves()
+    if change == "never_released":
+        sse = [0.0] * len(sse)
+    elif change == "chatter":
+        sse[100] = well[100]
+    elif change == "second_rise":
+        sse[1590] = well[1590]
+    elif change == "nan":
+        vin[900] = math.nan
+    elif change == "short":
+        sse = sse[:-1]
+    elif change == "no_reference":
+        vref = [0.0] * len(vref)
+    elif change == "inverted":
+        return lockout_waves(rising=2.35, falling=2.49)
+    return times, vin, vref, sse, well
+
+
+@pytest.mark.parametrize("change", ["never_released", "chatter", "second_rise", "nan", "short", "no_reference",
+                                    "inverted"])
+def test_lockout_garbled_fails(change):
+    with pytest.raises(model_bench.BenchError):
+        model_bench.lockout_ratios(*garble_lockout(change))
+
+
+def vref_waves(level=0.5945):
+    times = [k * 1e-6 for k in range(1601)]
+    vref = [0.8 * t / times[-1] for t in times]
+    return times, vref, [3.3 if v > level else 0.0 for v in vref], [3.3] * len(times)
+
+
+def test_vref_present_known_answer():
+    level, extra = model_bench.vref_present(*vref_waves())
+    assert level == pytest.approx(0.5945, abs=1e-3)
+    assert extra == 0
+
+
+@pytest.mark.parametrize("change", ["never", "falls", "nan"])
+def test_vref_present_garbled_fails(change):
+    times, vref, sse, well = vref_waves()
+    if change == "never":
+        sse = [0.0] * len(sse)
+    elif change == "falls":
+        sse[-1] = 0.0
+    elif change == "nan":
+        sse[5] = math.nan
+    with pytest.raises(model_bench.BenchError):
+        model_bench.vref_present(times, vref, sse, well)
+
+
+def filter_waves(rise=5.9e-6, fall=6.7e-6, low_first=True, vin=3.3):
+    """EN leaves its first level at 20 us and returns at 60 us with 100 ns edges; SSE follows each edge."""
+    times = [k * 50e-9 for k in range(2001)]
+    first = vin if low_first else 0.0
+
+    def en_at(t):
+        if t < 20e-6:
+            return first
+        if t < 20.1e-6:
+            return first + (vin - 2.0 * first) * (t - 20e-6) / 0.1e-6
+        if t < 60e-6:
+            return vin - first
+        if t < 60.1e-6:
+            return vin - first + (2.0 * first - vin) * (t - 60e-6) / 0.1e-6
+        return first
+
+    first_delay, second_delay = (fall, rise) if low_first else (rise, fall)
+    middle = 20.05e-6 + first_delay
+    back = 60.05e-6 + second_delay
+    sse = [first if t < middle or t >= back else vin - first for t in times]
+    return times, [en_at(t) for t in times], sse, [vin] * len(times), [vin] * len(times)
+
+
+@pytest.mark.parametrize("low_first", [True, False])
+def test_filter_known_answer_in_either_order(low_first):
+    rise, fall, extra = model_bench.filter_delays(*filter_waves(low_first=low_first))
+    assert rise == pytest.approx(5.9e-6, abs=60e-9)
+    assert fall == pytest.approx(6.7e-6, abs=60e-9)
+    assert extra == 0
+
+
+def test_filter_takes_the_last_crossing_of_a_restart_glitch():
+    # SSE rises, drops for 100 ns and rises for good 125 ns after its first rise, as the slow corner's
+    # transistors do
+    times, en, sse, vin, well = filter_waves()
+    sse = [0.0 if 66.0e-6 <= t < 66.1e-6 else value for t, value in zip(times, sse)]
+    rise, fall, extra = model_bench.filter_delays(times, en, sse, vin, well)
+    assert rise == pytest.approx(5.9e-6 + 0.125e-6, abs=30e-9)
+    assert fall == pytest.approx(6.7e-6, abs=60e-9)
+    assert extra == 2
+
+
+@pytest.mark.parametrize("change", ["no_sse_edge", "early", "no_en_edge", "nan", "twice", "pulse"])
+def test_filter_garbled_fails(change):
+    times, en, sse, vin, well = filter_waves()
+    if change == "no_sse_edge":
+        sse = [3.3] * len(sse)
+    elif change == "early":
+        _, en, _, _, _ = filter_waves()
+        en = [3.3 if t < 30e-6 else value for t, value in zip(times, en)]
+    elif change == "no_en_edge":
+        en = [3.3] * len(en)
+    elif change == "nan":
+        well[10] = math.nan
+    elif change == "twice":
+        sse[1900] = 0.0
+    elif change == "pulse":
+        sse = [0.0 if 95e-6 <= t < 97e-6 else value for t, value in zip(times, sse)]
+    with pytest.raises(model_bench.BenchError):
+        model_bench.filter_delays(times, en, sse, vin, well)
+
+
+# OPERATING POINTS
+class Printing:
+    def __init__(self, lines):
+        self.lines = lines
+
+    def command(self, line):
+        return self.lines
+
+
+def test_steady_refuses_the_fallback_transient():
+    model_bench.steady(Printing(["Note: Starting dynamic gmin stepping", "Note: Dynamic gmin stepping completed"]),
+                       "op")
+    with pytest.raises(model_bench.BenchError):
+        model_bench.steady(Printing(["Warning: source stepping failed", "Note: Transient op started",
+                                     "Note: Transient op finished successfully"]), "op")
+
+
+def test_source_nets_known_answer():
+    text = "title\nVin vin 0 dc 3.3\nRen vin en 1k\nvref vrefsrc 0 dc 0.8\nIload vout 0 dc 1m\n* Vx comment\n"
+    assert model_bench.source_nets(text) == {"0", "vin", "vrefsrc"}
+
+
+class Stepping:
+    """A die whose Newton converges only within reach of its last solved load, read from alterparam."""
+
+    def __init__(self, reach):
+        self.reach, self.solved, self.asked, self.log = reach, 1e-3, None, []
+
+    def command(self, line):
+        self.asked = float(line.split("=")[1])
+        return []
+
+    def solve(self):
+        if abs(self.asked - self.solved) > self.reach:
+            return False
+        self.solved = self.asked
+        self.log.append(self.asked)
+        return True
+
+
+def test_walk_load_halves_until_newton_converges():
+    die = Stepping(reach=15e-3)
+    assert model_bench.walk_load(die, die, 1e-3, 50e-3) == pytest.approx(50e-3)
+    assert die.solved == pytest.approx(50e-3)
+    assert all(abs(b - a) <= 15e-3 for a, b in zip([1e-3] + die.log, die.log))
+
+
+def test_walk_load_gives_up():
+    die = Stepping(reach=0.0)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.walk_load(die, die, 1e-3, 50e-3)

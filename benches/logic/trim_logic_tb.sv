@@ -15,14 +15,15 @@ module trim_logic_tb;
 
   // MODEL AT 3.3 V AND 1 MA
   real        vin = 3.3;
+  real        vref = 0.8;
   real        iload = 1.0e-3;
   real        die_offset = 0.0;
   real        vout;
   logic [4:0] trim = 5'd16;
   logic       en = 1'b0;
 
-  ar_model #(`AR_MODEL_PARAMS, `AR_MODEL_LIMIT_PARAMS) model (
-    .vin(vin), .iload(iload), .trim(trim), .en(en), .die_offset_v(die_offset), .vout(vout));
+  ar_model #(`AR_MODEL_PARAMS, `AR_MODEL_LIMIT_PARAMS, `AR_MODEL_GUARD_PARAMS) model (
+    .vin(vin), .vref(vref), .iload(iload), .trim(trim), .en(en), .die_offset_v(die_offset), .vout(vout));
 
   // SOLVER
   logic        clk = 1'b0;
