@@ -270,10 +270,11 @@ def measure_divider(folder, header, netlist, nets, vin):
 # AMPLIFIER CHAIN BENCH
 def input_for_load(session, load):
     """FBA less REF at which the chain drives the load into the held VOUT: a coarse sweep, then a fine one."""
-    session.command("dc voff -0.03 0.03 500u")
+    # Each point of the macro costs about 55 ms, so both sweeps are kept to about 60 points.
+    session.command("dc voff -0.03 0.03 1m")
     session.command(f"meas dc coarse when i(vout)={load:g} cross=1")
     middle = session.value("coarse")
-    session.command(f"dc voff {middle - 600e-6:.7f} {middle + 600e-6:.7f} 5u")
+    session.command(f"dc voff {middle - 600e-6:.7f} {middle + 600e-6:.7f} 20u")
     session.command(f"meas dc fine when i(vout)={load:g} cross=1")
     return session.value("fine")
 
