@@ -164,7 +164,10 @@ The lock-out's figures are the measured ratios times 0.8 V. The model's enable t
   extra crossings (sse_extra_crossings, 2 at slow, 0 at tt and fast). The 16 ns low of SSE has no row.
 - The whole model bench takes about 10 min at tt on a shared machine. Most of it is the amplifier
   chain's DC sweeps, in which ngspice needs gmin stepping at nearly every point (962 times at tt).
-  Raising itl2 to 400 did not change that, and a gshunt of 1e-12 S still left 819, so neither is used.
+  Raising itl2 to 400 did not change that, and a gshunt of 1e-12 S still left 819. Raising itl1 to 500
+  in the sign-off configuration's options did: 65 points at tt then needed gmin stepping, and the bench
+  took 5 min 38 s. The chain's sweeps now take about 60 points each (1 mV coarse, 20 uV fine, where they
+  were 0.5 mV and 5 uV), and the bench takes 4 min 6 s at tt with max_err_mv 0.0585 against 0.0586.
 
 Trim solver and tester task
 ---------------------------
