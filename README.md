@@ -92,9 +92,9 @@ its charge.
 Every figure below was printed by the sign-off runs of this revision, `signoff run signoff/armor_rail.toml`,
 `signoff run signoff/ar_core.toml` and `signoff run signoff/ar_limit.toml` (all in `make check`). The
 transistor rows simulate the drawn ar_core and ar_limit as Magic extracts them (devices and wiring
-capacitance) together with the schematic ar_pass and its estimated gate and drain wiring. signoff's table
-labels these rows "on the schematic" because ar_pass is still a schematic; the run notes that only ar_pass
-was simulated from its SPICE netlist. The model row
+capacitance) together with the schematic ar_guard and the schematic ar_pass with its estimated gate and
+drain wiring. signoff's table labels these rows "on the schematic" because ar_guard and ar_pass are still
+schematics; the run notes that only they were simulated from their SPICE netlists. The model row
 compares the real-number model with those transistors, the logic rows come from Icarus and the OpenROAD
 flow, and the trim spread comes from the model alone. Each value is the worst over the row's corners (tt
 3.3 V 27 C, slow ss 2.75 V, fast ff 3.6 V, with the temperatures, loads and ESR that the row names).
@@ -105,38 +105,58 @@ The datasheet, doc/datasheet.md, gives every row with its least, typical and gre
 | VOUT after power-up, code 16, 10 mA, untrimmed | 2.45 to 2.55 V | 2.4957 V | fast | extracted core and limiter | power_up |
 | bias current after a 10 ms VIN ramp | at least 0.5 uA | 3.19 uA | slow, -40 C | extracted core and limiter | bias_start |
 | bias current after EN rises with VIN present (own row) | at least 0.5 uA | 3.19 uA | slow, -40 C | extracted core and limiter | enable_start |
-| VOUT at 1 mA after trim at 27 C, 10 mismatch samples | 2.485 to 2.515 V | 2.5094 V | fast, 125 C | extracted core and limiter | trim |
-| VOUT error at code 16 before trim (reported) | none | -7.7 to +6.1 mV | all | extracted core and limiter | trim |
+| VOUT at 1 mA after trim at 27 C, 10 mismatch samples | 2.485 to 2.515 V | 2.5088 V | fast, 125 C | extracted core and limiter | trim |
+| VOUT error at code 16 before trim (reported) | none | -9.07 to +6.95 mV | all | extracted core and limiter | trim |
 | VOUT at VIN = 2.75 V, 50 mA | at least 2.45 V | 2.4777 V | fast, 125 C | extracted core and limiter | dropout |
 | phase margin at 0.1 and 50 mA, both ESR ends | at least 45 deg | 72.0 deg | tt, 50 mA, 10 mohm | extracted core and limiter | stability |
 | phase margin at 1 and 10 mA, both ESR ends (own row) | at least 45 deg | 74.6 deg | slow, 1 mA, 10 mohm | extracted core and limiter | stability |
 | output noise, 10 Hz to 100 kHz, 10 mA | at most 150 uV (stretch 60) | 28.0 uV | fast | extracted core and limiter | noise |
 | PSRR at 1 kHz, 10 mA | at least 30 dB (stretch 40) | 57.7 dB | slow | extracted core and limiter | psrr |
 | undershoot, 1 to 50 mA in 1 us | at most 100 mV | 20.5 mV | fast, 10 mohm | extracted core and limiter | load_step |
-| quiescent current, EN high, no load | at most 340 uA | 183.0 uA | tt | extracted core and limiter | iq |
+| quiescent current, EN high, no load | at most 340 uA | 191.5 uA | tt | extracted core and limiter | iq |
 | VOUT with EN high and no load (own row) | 2.45 to 2.55 V | 2.5196 V | fast, 125 C | extracted core and limiter | iq |
 | pass leakage, EN low, 3.6 V, 125 C | at most 1 uA | 0.0022 uA | fast | extracted core and limiter | shutdown |
 | VOUT at 0.1 mA, code 16 (own row) | 2.45 to 2.55 V | 2.5133 V | fast | extracted core and limiter | load_reg |
-| VOUT at 0.1 mA less VOUT at 50 mA (own row) | at most 45 mV | 28.3 mV | fast | extracted core and limiter | load_reg |
-| current limit, VIN current with VOUT held at 2.0 V, corner supply and 2.75 V (own row) | 75 to 250 mA | 110.9 to 154.3 mA | slow, -40 C to fast, 125 C | extracted core and limiter | limit |
+| VOUT at 0.1 mA less VOUT at 50 mA (own row) | at most 45 mV | 28.4 mV | fast | extracted core and limiter | load_reg |
+| current limit, VIN current with VOUT held at 2.0 V, corner supply and 2.75 V (own row) | 75 to 250 mA | 112.7 to 158.9 mA | slow, -40 C to fast, 125 C | extracted core and limiter | limit |
 | limiter's current into PG, 60 mA at 3.3 and 3.6 V and 50 mA at 2.75 V (own row) | at most 0.1 uA | 0.00008 uA | fast, 125 C | extracted core and limiter | limit_off |
-| VIN current with VOUT shorted through 50 mohm (own row) | at most 150 mA | 125.7 mA | fast, 125 C | extracted core and limiter | short |
-| pass dissipation during that short (no row) | none | 0.45 W | fast, 125 C | extracted core and limiter | short |
+| VIN current with VOUT shorted through 50 mohm (own row) | at most 150 mA | 130.5 mA | fast, 125 C | extracted core and limiter | short |
+| pass dissipation during that short (no row) | none | 0.47 W | fast, 125 C | extracted core and limiter | short |
 | peak VOUT after the short is removed (own row) | at most 2.6 V | 2.505 V | fast, 125 C | extracted core and limiter | short |
 | VOUT 500 us after the short is removed (own row) | 2.45 to 2.55 V | 2.498 to 2.505 V | all | extracted core and limiter | short |
-| VOUT ripple while limiting into 1 ohm (own row) | at most 10 mV | 0.0001 mV | tt, 125 C | extracted core and limiter | short |
-| enable inrush, peak VIN current less the 1 mA load (own row) | at most 100 mA | 63.9 mA | fast, 125 C | extracted core and limiter | enable_start |
-| enable time, EN to VOUT above 2.45 V, 1 mA (own row) | at most 1 ms | 143 us | slow, -40 C | extracted core and limiter | enable_start |
+| VOUT ripple while limiting into 1 ohm (own row) | at most 10 mV | 0.00001 mV | tt, -40 C | extracted core and limiter | short |
+| enable inrush, peak VIN current less the 1 mA load (own row) | at most 100 mA | 65.9 mA | fast, 125 C | extracted core and limiter | enable_start |
+| enable time, EN to VOUT above 2.45 V, 1 mA (own row) | at most 1 ms | 145 us | slow, -40 C | extracted core and limiter | enable_start |
 | highest VOUT during an enable (own row) | at most 2.55 V | 2.505 V | fast, 125 C | extracted core and limiter | enable_start |
-| enable time into a 50 mA constant-current load (own row) | at most 2 ms | 309 us | slow, -40 C | extracted core and limiter | enable_start |
-| restart inrush after 5 ms without VIN (own row) | at most 100 mA | 61.6 mA | fast, 125 C | extracted core and limiter | restart |
+| enable time into a 50 mA constant-current load (own row) | at most 2 ms | 311 us | slow, -40 C | extracted core and limiter | enable_start |
+| restart inrush after 5 ms without VIN (own row) | at most 100 mA | 65.5 mA | fast, 125 C | extracted core and limiter | restart |
+| phase margin of the limit loop, limiting into 1 and 15 ohm, both ESR ends (own row) | at least 45 deg | 78.8 deg | tt, -40 C, 15 ohm, 10 mohm | extracted core and limiter | limit_loop |
+| VIN current peak to peak while limiting into 1 ohm (own row) | at most 5 mA | 0.0003 mA | tt, 125 C | extracted core and limiter | short |
+| trimmed VOUT less its 27 C value, 10 mismatch samples (own row) | -3.1 to +6.7 mV | -2.07 to +5.43 mV | fast, -40 and 125 C | extracted core and limiter | trim |
+| VIN current with EN low, VOUT at 0 V (own row) | at most 1 uA | 0.60 uA | fast, 3.6 V, 125 C | extracted core and limiter | shutdown |
+| peak current out of VIN, VIN falling to 0 V in 1 us (own row) | at most 10 mA | 3.99 mA | slow, 125 C | extracted core and limiter | vin_loss |
+| peak current out of VIN, VIN falling to 0 V in 10 us (own row) | at most 10 mA | 1.37 mA | tt, -40 C | extracted core and limiter | vin_loss |
+| current out of VIN held at 0 V, VOUT at 2.55 V, EN low (own row) | at most 1 uA | 0.0023 uA | fast, 125 C | extracted core and limiter | reverse_dc |
+| VIN left open through 1 Mohm, VOUT at 2.55 V, EN low (own row) | at most 0.5 V | 0.0023 V | fast, 125 C | extracted core and limiter | reverse_dc |
+| pass well's distance from VIN, VIN 3.6 to 2.75 V in 1 us at 50 mA (own row) | at most 50 mV | 2.3 mV | fast, 125 C | extracted core and limiter | line_drop |
+| VOUT 50 us after that step (own row) | at least 2.45 V | 2.4777 V | fast, 125 C | extracted core and limiter | line_drop |
+| lowest VOUT, EN low for 1 us under 50 ohm (own row) | at least 2.45 V | 2.480 V | slow, 125 C | extracted core and limiter | en_glitch |
+| EN filter, EN falling to SSE falling (own row) | 2 to 20 us | 5.16 to 8.61 us | fast, -40 C to slow | extracted core and limiter | en_glitch |
+| EN filter, EN rising to SSE rising (own row) | 2 to 20 us | 4.48 to 8.05 us | fast, -40 C to slow | extracted core and limiter | en_glitch |
+| lock-out, VIN at which SSE rises (own row) | at most 2.65 V | 2.4889 to 2.4962 V | slow, -40 C | extracted core and limiter | uvlo |
+| lock-out, VIN at which SSE falls (own row) | 2.1 to 2.5 V | 2.3452 to 2.3504 V | slow, -40 C | extracted core and limiter | uvlo |
+| lock-out hysteresis (own row) | at least 50 mV | 143.6 mV | fast, 125 C | extracted core and limiter | uvlo |
+| largest rise of VOUT between 2.75 V and the lock-out (own row) | at most 20 mV | 0 mV | all | extracted core and limiter | uvlo |
+| recharge after a 1 ms sag to 1.0 or 2.0 V (own row) | at most 100 mA | 51.7 mA | fast, 125 C, 2.0 V | extracted core and limiter | brownout |
+| recharge when VREF arrives 2 ms after VIN and EN (own row) | at most 100 mA | 66.1 mA | fast, 125 C | extracted core and limiter | vref_late |
+| highest SSE with VREF held at 0 or 0.4 V (own row) | at most 0.5 V | 0.0000001 V | fast, 125 C | extracted core and limiter | vref_late |
 | VOUT set by the drawn divider at code 16, ar_core alone | 2.45 to 2.55 V | 2.4983 V | slow | extracted core | core_ratio (ar_core.toml) |
 | sense current at which the drawn limiter lifts PG, ar_limit alone | 45 to 170 uA | 77.3 to 86.9 uA | slow and fast | extracted limiter | limit_trip (ar_limit.toml) |
 | drawn area of ar_core | none | 98,035 um2 | | layout | ar_core.area_um2 (ar_core.toml) |
 | drawn area of ar_limit | none | 13,844 um2 | | layout | ar_limit.area_um2 (ar_limit.toml) |
-| real-number model against the transistors, 32 codes at 1 mA | at most 3 mV | 0.0696 mV (tt 0.0507) | fast | model against extracted core and limiter | model |
-| model's enable time against the transistors' (own row) | at most 20 % | 8.0 % | fast | model against extracted core and limiter | model |
-| VOUT after the tester task trims the die through d_cosim, 10 mismatch samples (own row) | 2.485 to 2.515 V | 2.4960 to 2.5008 V | tt | extracted core and limiter, tester in Icarus | trim_cosim |
+| real-number model against the transistors, 32 codes at 1 mA | at most 3 mV | 0.0823 mV (tt 0.0586) | fast | model against extracted core and limiter | model |
+| model's enable time against the transistors' (own row) | at most 20 % | 7.2 % | fast | model against extracted core and limiter | model |
+| VOUT after the tester task trims the die through d_cosim, 10 mismatch samples (own row) | 2.485 to 2.515 V | 2.4988 to 2.5040 V | tt | extracted core and limiter, tester in Icarus | trim_cosim |
 | VOUT after the tester task trims a die with 30 mV of reference offset, code 4 (own row) | 2.485 to 2.515 V | 2.4987 V | tt | extracted core and limiter, tester in Icarus | trim_cosim |
 | failed checks of the trim solver's bench around the model | 0 | 0 | | RTL and model | trim_logic |
 | unknown solver outputs after reset | 0 | 0 | | RTL | trim_reset |
@@ -146,25 +166,30 @@ The datasheet, doc/datasheet.md, gives every row with its least, typical and gre
 | cell area of the routed solver (no row) | none | 22,261 um2 | | routed sky130hd | trim_flow |
 | VOUT after trim on the model, 500 offset draws a corner (no row) | none | sigma 2.24 to 2.33 mV, worst 4.2 mV (-4.2 at tt, +4.1 at slow and fast), no die rejected | | model | make trim-spread |
 
-The drawn core and limiter pass signoff's drc (KLayout and Magic), lvs and pex. The core's layout costs
-some phase margin at 50 mA and little else, and the limiter, which is off in every state of the
-specification, moves none of the rows that the specification binds on the extracted core. Those rows at
-their worst corner, before the limiter went in (the previous revision's sign-off run, extracted core) and
-now (extracted core and limiter):
+The drawn core and limiter pass signoff's drc (KLayout and Magic), lvs and pex. The supervisor is off
+the signal path, and it moves none of the rows that the specification binds except the quiescent
+current, by 8.5 uA at tt. Those rows at their worst corner, before the supervisor went in (the previous
+revision's sign-off run) and now (`make check` on this revision, extracted core and limiter):
 
-| figure | before the limiter | with the limiter |
+| figure | before the supervisor | with the supervisor |
 |---|---|---|
 | phase margin, tt, 50 mA, 10 mohm | 72.0 deg | 72.0 deg |
 | output noise, fast | 28.0 uV | 28.0 uV |
 | PSRR at 1 kHz, slow | 57.7 dB | 57.7 dB |
 | VOUT at 2.75 V and 50 mA, fast, 125 C | 2.4777 V | 2.4777 V |
-| quiescent current, tt | 170.5 uA | 183.0 uA |
+| quiescent current, tt | 183.0 uA | 191.5 uA |
+| VIN current with EN low, VOUT at 0 V, 3.6 V, 125 C | 0.14 to 0.27 uA | 0.40 to 0.60 uA |
+| peak current out of VIN, 1 us fall | 577 to 722 mA | 1.9 to 4.0 mA |
+| peak current out of VIN, 10 us fall | 171 to 231 mA | 1.1 to 1.4 mA |
 
-EN rising with VIN present used to charge the output capacitor through a fully-on pass at 0.28 to 0.83 A
-(enable_start in the previous revision's sign-off run). The soft start now holds that to 64 mA, and a
-sustained short to 126 mA (enable_start and short in this revision's run, extracted core and limiter). The macro has no thermal
-shutdown, so a sustained short dissipates up to 0.45 W in the pass device (fast, 3.6 V, 125 C), and the
-package must keep the junction within its rating.
+The "before" figures of the last three lines come from the vin_loss and shutdown benches of this
+revision (the vin_loss deck without its well probe, which the previous netlists lack) run on the previous
+revision's netlists with `signoff sim` at every corner, -40 and 125 C.
+
+EN rising with VIN present used to charge the output capacitor through a fully-on pass at 0.28 to 0.83 A.
+The soft start holds that to 66 mA, and a sustained short to 130 mA (enable_start and short in this
+revision's run). The macro has no thermal shutdown, so a sustained short dissipates up to 0.47 W in the
+pass device (fast, 3.6 V, 125 C), and the package must keep the junction within its rating.
 
 ![drawn ar_core](doc/ar_core_layout.png) ![drawn ar_limit](doc/ar_limit_layout.png)
 
@@ -216,7 +241,7 @@ flow), Python 3 and GNU make. `make check` installs pytest and matplotlib from P
 signoff/ar_limit.toml and signoff/armor_rail.toml all end SIGNOFF PASS. The pending list, signoff/pending, which CI prints, holds
 only items that no row of the specification judges: budgets of the plan that were missed (the first
 cut's, and the limiter's sense ratio), a trap in the kit, and the parts planned beyond the specification
-that are not built yet (reverse blocking, the drawn pass array and the whole macro's layout).
+that are not built yet (the drawn pass array and supervisor, and the whole macro's layout).
 
 | folder | contents |
 |---|---|
