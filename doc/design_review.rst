@@ -366,3 +366,22 @@ supervisor's plan by hand.
        and 2.0 V, both below the lock-out.
      - brownout_inrush at 1.0 and 2.0 V; the datasheet's supervisor section.
 
+
+Review of the datasheet
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - D1
+     - At 10 mA and fast the model's VOUT lies over 3 mV above the transistors'; the model_agreement
+       row named no load.
+     - misleading document
+     - A note beside the row: agreement at 1 mA and each corner's supply.
+     - Datasheet note 1.

@@ -7,7 +7,7 @@ import pytest
 from conftest import CASES, ROOT
 from datasheet import (OWN, SUPERVISOR, DataError, bench_netlist, changed_inputs, corner_conditions, corner_spans,
                        limit_words, logic_benches, main, netlist_note, pending_reason, printed_figures, read_limits,
-                       read_pending, read_pins, read_spread, read_states, read_table, read_values, row_status,
+                       read_notes, read_pending, read_pins, read_spread, read_states, read_table, read_values, row_status,
                        run_cells, subckt_ports, summarize, supervisor_figures, typical_words)
 
 RUN = CASES / "datasheet_run" / "armor_rail"
@@ -64,6 +64,36 @@ def test_values_known_answer():
 def test_bad_input_fails(reader, name, message):
     with pytest.raises(DataError, match=message):
         reader(CASES / name)
+
+
+# NOTES
+
+NOTED_ROWS = ["function", "noise", "light_load_vout"]
+
+
+def test_notes_known_answer():
+    notes = read_notes(CASES / "datasheet_notes.toml", NOTED_ROWS)
+    assert notes == {"light_load_vout": "Case note on a further row.", "noise": "Case note on noise, over two lines."}
+
+
+@pytest.mark.parametrize("name, message", [
+    ("datasheet_notes_garbled.toml", "note 1 needs row and text and nothing else"),
+    ("datasheet_notes_unknown.toml", "note 1 names absent_row, which is not a row"),
+    ("datasheet_notes_twice.toml", "gives row noise two notes"),
+    ("datasheet_notes_extra.toml", r"\[\[note\]\] tables and nothing else"),
+    ("datasheet_notes_cut.toml", "cannot read"),
+    ("datasheet_notes_missing.toml", "cannot read"),
+])
+def test_notes_bad_input_fails(name, message):
+    with pytest.raises(DataError, match=message):
+        read_notes(CASES / name, NOTED_ROWS)
+
+
+def test_note_file_of_the_macro():
+    limits = read_limits(ROOT / "signoff" / "armor_rail.limits.toml")
+    own = read_limits(ROOT / "signoff" / "armor_rail.toml")
+    notes = read_notes(ROOT / "doc" / "datasheet_notes.toml", [row["name"] for row in limits + own])
+    assert "at a 1 mA load and at each corner's own supply" in notes["model_agreement"]
 
 
 # MIN, TYP AND MAX
@@ -341,7 +371,8 @@ def arguments(tmp_path, **changes):
         "--run": RUN, "--core-run": CORE_RUN, "--limit-run": LIMIT_RUN, "--limits": CASES / "datasheet_limits.toml",
         "--config": CASES / "datasheet_config.toml", "--pending": CASES / "datasheet_pending",
         "--macro": CASES / "datasheet_macro.spice", "--pins": CASES / "datasheet_pins.toml",
-        "--states": CASES / "datasheet_states.toml", "--spread": CASES / "datasheet_summary.csv",
+        "--states": CASES / "datasheet_states.toml", "--notes": CASES / "datasheet_notes.toml",
+        "--spread": CASES / "datasheet_summary.csv",
         "--doc": tmp_path, "--out": tmp_path / "datasheet.md",
     }
     options.update(changes)
@@ -371,6 +402,14 @@ def test_datasheet_known_answer(tmp_path):
     assert function[10] == "met"
 
     assert row_line(text, "noise_low")[10].startswith("unmet (stretch)")
+    assert row_line(text, "noise")[1] == "output noise, 10 Hz to 100 kHz (note 1)"
+    assert row_line(text, "noise_low")[1] == "output noise, 10 Hz to 100 kHz (stretch)"
+    assert row_line(text, "light_load_vout")[1].endswith(" (note 2)")
+    rows = text[text.index("### Rows of the specification"):text.index("### Further rows of the design")]
+    assert rows.rstrip().endswith("\n\nNote 1, noise: Case note on noise, over two lines.")
+    further = text[text.index("### Further rows of the design"):text.index("## Enable and shutdown")]
+    assert further.rstrip().endswith("\n\nNote 2, light_load_vout: Case note on a further row.")
+    assert text.count("Note 1, ") == 1 and text.count("Note 2, ") == 1 and "Note 3" not in text
     model = row_line(text, "model_agreement")
     assert model[3:6] == ["—", "—", "—"]
     assert model[10] == "pending: not built yet: the model bench"
@@ -444,6 +483,8 @@ def test_datasheet_says_spread_is_missing(tmp_path):
     ("--spread", "datasheet_summary_garbled.csv"),
     ("--states", "datasheet_states_garbled.toml"),
     ("--states", "datasheet_states_missing.toml"),
+    ("--notes", "datasheet_notes_unknown.toml"),
+    ("--notes", "datasheet_notes_missing.toml"),
 ])
 def test_datasheet_bad_input_fails(tmp_path, flag, name):
     assert main(arguments(tmp_path, **{flag: CASES / name})) == 1

@@ -1,0 +1,3 @@
+[[note]]
+row = "noise"
+text = "cut off

@@ -1,0 +1,4 @@
+# A note without its text.
+[[note]]
+row = "noise"
+txt = "Case note with its key misspelt."
