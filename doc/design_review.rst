@@ -380,8 +380,8 @@ Review of the datasheet
      - fix
      - test or run
    * - D1
-     - At 10 mA and fast the model's VOUT lies over 3 mV above the transistors'; the model_agreement
-       row named no load.
+     - Model against extracted core and limiter (review deck, not in CI): at 10 mA, fast, model
+       VOUT over 3 mV high; the row named no load.
      - misleading document
-     - A note beside the row: agreement at 1 mA and each corner's supply.
+     - Datasheet note: agreement at 1 mA, each corner's supply.
      - Datasheet note 1.

@@ -62,7 +62,7 @@ The Netlist column says what each bench simulated. An extracted ar_core or ar_li
 | flow_hold | worst hold slack of the routed solver, slow and fast corners, 5% derate | at least 0 | 0.2036 | 0.2036 | 0.2036 | ns | — | trim_flow, no analog corner | logic, no transistors | met |
 | flow_drc | routing and DRC violations of the routed solver | at most 0 | 0 | 0 | 0 |  | — | trim_flow, no analog corner | logic, no transistors | met |
 
-Note 1, model_agreement: The model is compared with the transistors at a 1 mA load and at each corner's own supply (tt 3.3 V, slow 2.75 V, fast 3.6 V), and the agreement within 3 mV holds there. Between 1 and 50 mA the model's load regulation is one straight line, while the transistors' VOUT bends below that line. At 10 mA and the fast corner the model's VOUT lies more than 3 mV above the transistors', so the model does not meet 3 mV there. No bench of this run compares the two at 10 mA.
+Note 1, model_agreement: The model is compared with the transistors at a 1 mA load and at each corner's own supply (tt 3.3 V, slow 2.75 V, fast 3.6 V), and the agreement within 3 mV holds there. Between 1 and 50 mA the model's load regulation is one straight line, while the transistors' VOUT bends below that line. At 10 mA and the fast corner the model's VOUT lies more than 3 mV above the transistors', so the model does not meet 3 mV there; that case was run in a design review deck outside sign-off, on the extracted ar_core and ar_limit with the schematic ar_guard and ar_pass. No bench of this run compares the two at 10 mA.
 
 ### Further rows of the design
 
